@@ -1,0 +1,38 @@
+* ondeltaramp column channel
+
+* Logic-level inputs (suffix _L) come from the conversion control on VDDD.
+* COMP_OUT is the buffered comparator output on VDDD. VSH and VINT are brought out for probing.
+.subckt channel COL VSH VINT COMP_OUT IREF IBIAS VCLAMP VRST
++ SH_L CMP_EN_L SRC_EN_L COL_EN_L CLAMP_EN_L UP_L DN_L INT_RST_L VDDA VDDD VSS
+
+* drive sample and hold
+Xshbuf SH_L VSS VSS VDDD VDDD SH sky130_fd_sc_hd__buf_2
+Xshinv SH_L VSS VSS VDDD VDDD SH_B sky130_fd_sc_hd__inv_2
+
+* drive enables
+Xcmpbuf CMP_EN_L VSS VSS VDDD VDDD CMP_EN sky130_fd_sc_hd__buf_1
+Xcolbuf COL_EN_L VSS VSS VDDD VDDD COL_EN sky130_fd_sc_hd__buf_1
+Xclampbuf CLAMP_EN_L VSS VSS VDDD VDDD CLAMP_EN sky130_fd_sc_hd__buf_1
+
+* column bias and sample and hold
+Xbias COL COL_EN CLAMP_EN IBIAS VCLAMP VDDA VSS colbias
+Xhold COL SH SH_B VSH VDDA VSS samplehold
+
+* sources and integrator
+Xsources IREF IUP IDN VDDA VSS isrc
+Xintegrator IUP IDN UP_L DN_L SRC_EN_L INT_RST_L VINT COL VRST VDDA VDDD VSS integrator
+
+* comparator and its output buffer
+Xcomparator VSH VINT CMP_EN COMP VDDA VSS comparator
+Xcompbuf COMP VSS VSS VDDD VDDD COMP_OUT sky130_fd_sc_hd__buf_1
+
+* wire load estimates
+Cw_sh SH VSS 10f
+Cw_shb SH_B VSS 10f
+Cw_cmpen CMP_EN VSS 5f
+Cw_colen COL_EN VSS 5f
+Cw_clampen CLAMP_EN VSS 5f
+Cw_comp COMP VSS 3f
+Cw_iup IUP VSS 5f
+Cw_idn IDN VSS 5f
+.ends channel

@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design by reviewers who had no part in it. They worked
+concrete cases through the plan by hand and reported only faults they could show. A second reading of
+the plan and the specification added cases S1 to S4. Each case below is fixed in the design, and the
+last column names the bench, test or run that shows the fix, or the part that will bring it.
+
+Serious cases
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - On the real ramp of one LSB a clock the comparator trips 6.7 to 9.6 ns after the crossing, so up
+       and down ramps read one LSB high and low.
+     - serious
+     - The code is the counter state minus K = 3 in the ramp's direction. The lag through comparator,
+       buffer, bridge and two-flop synchroniser must stay within K·T ± 0.35·T.
+     - comparator bench (lag_up_ns, lag_down_ns beside delay_ns); sequence bench (code_error_lsb)
+   * - R2
+     - A legal sequence reaches 100 LSB, and the gain terms summed to more than the 1.05 LSB allowed.
+     - serious
+     - Budgets at 100 LSB. The LSB of the ideal codes comes from an end-to-end integrator transfer at the
+       same corner with the real steering.
+     - sequence bench (lsb_mv from ramps of 20, 60 and 100 counts); every legal sequence class comes with
+       the model, which is not built yet
+   * - R3
+     - At the high MIM corner 0.55 to 0.6 V read 255.
+     - serious
+     - IREF = 400 nA and VRST = 0.18 V put 0.2 to 0.6 V on codes 9 to 241 at every corner.
+     - sequence bench (lsb_mv at ss_cold and ff_hot); ramp INL comes with the model
+   * - R4
+     - A held mirror bias drooped at 85 C and was never charged after reset.
+     - serious
+     - Both diode branches stay on. The output branches stay on too (case S1). The benches start from the
+       supplies' ramp.
+     - sequence and standby benches (power-up in every run); standby row printed unmet
+   * - R5
+     - Steering off and sources off shared an edge, and the hold shared an edge with the wake-up.
+     - serious
+     - Steering back to the dump on the stop edge, power-down two clocks later. Hold at clock 150, clamp
+       and comparator at 151, sources into the dump at 152.
+     - rtl/ramp_ctrl.sv; sequence waveforms in docs/; the logic bench is not built yet
+   * - R6
+     - Make-before-break steering joined COL to Cint on every edge.
+     - serious
+     - Break-before-make with a bounded gap, dump opening on the clock edge.
+     - steering bench (gap_ns, uncounted_lsb)
+   * - R7
+     - A saturated pixel collapsed the dumped down source.
+     - serious
+     - A clamp in the column bias, enabled after the hold. A row that saturates at 0 makes the next row
+       a reset row.
+     - pixel bench (clamp_col_v); rtl/ramp_ctrl.sv; the logic bench is not built yet
+   * - R8
+     - The down mirror cannot match to 0.3 % at 0.2 V in pitch-sized devices.
+     - serious
+     - Systematic ≤ 0.5 %, random σ ≤ 0.3 %, large devices, a channel 300 to 400 µm tall.
+     - currents bench, 30 samples at every corner (match_pct)
+   * - R9
+     - 40 µA could not meet the comparator delay with margin.
+     - serious
+     - Up to 80 µA and a 4 ns design target.
+     - comparator bench (delay_ns, active_ua)
+   * - R10
+     - A 30-row frame accumulates what the budget allowed for six conversions.
+     - serious
+     - The integrator is reset again once the counts since the last reset pass N_max = 512.
+     - rtl/ramp_ctrl.sv; the logic bench and the model's frames are not built yet
+   * - R11
+     - The 3T pixel does not span 0.2 to 0.6 V at every corner.
+     - serious
+     - The range is shown by the sources and the model. The sequence bench fails when a target lies above
+       the pixel's measured dark level.
+     - sequence bench (dark_v); the datasheet's span per corner is not written yet
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Waking an output branch whose drain collapsed shifts about 0.38 pC on the mirror's gate line,
+       which recovers over microseconds while the ramp starts 110 ns later.
+     - serious
+     - The output branches never switch off. The switches steer each source to an idle rail while the
+       channel is down, to the column during the wake-up and onto Cint during the ramp.
+     - sequence bench (transfer_residual_lsb: ramps of 20, 60 and 100 counts on one line)
+   * - S2
+     - A comparator flip between the sign decision and the ramp stops the ramp at once, and the code is
+       2 to 3 LSB low.
+     - serious
+     - The ramp runs at least K counts before a flip can stop it.
+     - rtl/ramp_ctrl.sv; the sequence's step of 0 LSB; early flips in the logic bench are not built yet
+   * - S3
+     - Saturation at 255 leaves uncounted charge on Cint and never resets the integrator.
+     - serious
+     - The row after saturation at 255 is a reset row, as after saturation at 0.
+     - rtl/ramp_ctrl.sv; the dark, dark, mid-grey sequence at ff_hot is not built yet
+   * - S4
+     - The clamp shares the column sink with the pixel follower while sampling, so a 0.2 V pixel reads
+       several LSB high.
+     - serious
+     - The clamp is enabled at clock 151, after the hold, and before the sources dump into the column.
+     - pixel bench (clamp_error_mv against clamp_error_on_mv)
+
+Minor cases
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 40
+
+   * - Case
+     - Fix
+     - Covered by
+   * - m1
+     - The integrator reset is a T-switch, and VINT's leakage budget is 2 pA.
+     - switches cell; leakage at ff_hot is not measured by a bench yet
+   * - m2
+     - The first row after rst_n is a reset row.
+     - rtl/ramp_ctrl.sv; sequence bench (first row)
+   * - m3
+     - The range margin of R3 keeps 0.2 to 0.6 V away from both ends.
+     - sequence bench (lsb_mv); the model's range is not built yet
+   * - m4
+     - The datasheet gives power against step size.
+     - the datasheet is not written yet
+   * - m5
+     - The comparator wakes after the hold, and Csh = Cint makes its kick common-mode.
+     - rtl/ramp_ctrl.sv; the saving comes with the model
+   * - m6
+     - The clock runs on the digital side of XSPICE, so its edges force no analog time points.
+     - sequence bench run time in the closing record
+   * - m7
+     - The source node's share is step-proportional and enters the end-to-end LSB.
+     - sequence bench (lsb_mv)

@@ -1,0 +1,1 @@
+"""ondeltaramp benches, measurements and model."""

@@ -1,0 +1,289 @@
+"""Six-sample sequence of the whole channel on transistors."""
+
+import sys
+
+import numpy as np
+
+from . import bench, measure, spice
+from .waveform import read_vcd, read_wrdata
+
+# Sample positions above the integrator's reset level, in LSB: +16, -16, 0, +1 and -1 steps
+POSITIONS = [20, 36, 20, 20, 21, 20]
+FIRST_ROW = 8e-6
+RESET_LEAD = 6e-6
+RESET_WIDTH = 1e-6
+TARGET_TOLERANCE = 0.1
+SEARCH_TOLERANCE = 0.03
+LOGIC_DELAY = 0.4e-9
+
+# Integrator transfer: ramp lengths, each from a reset, with the column at the ramp's end
+TRANSFER_COUNTS = [20, 60, 100]
+TRANSFER_ROW = 3e-6
+TRANSFER_FIRST = 3e-6
+NOMINAL_LSB = 2e-3
+
+# Offset: slow ramps of VINT across a held column level
+OFFSET_LEVEL = bench.VRST + 20 * NOMINAL_LSB
+OFFSET_SPAN = 8e-3
+OFFSET_RAMP = 8e-6
+
+SIGN_CLOCK = 162
+
+
+def row_start(row):
+    return FIRST_ROW + row * bench.ROW
+
+
+def clock_edge(start, clock):
+    """Time at which a logic output changes after the given clock of a row."""
+    return start + bench.first_edge() + clock * bench.CLOCK + LOGIC_DELAY
+
+
+def hold_time(start):
+    return clock_edge(start, bench.HOLD_CLOCK)
+
+
+def pixel_timing(start):
+    """Reset and select window of the pixel read in the row that starts at the given time."""
+    reset_start = start - RESET_LEAD
+    return reset_start, reset_start + RESET_WIDTH, start - 50e-9, start + bench.ROW - 100e-9
+
+
+def logic_pwl(name, start, windows):
+    """A logic-level drive that is high over the given (on clock, off clock) windows of a row."""
+    points = [(0.0, 0)]
+    for on, off in windows:
+        points += [(clock_edge(start, on), 0), (clock_edge(start, on) + 100e-12, 1)]
+        if off is not None:
+            points += [(clock_edge(start, off), 1), (clock_edge(start, off) + 100e-12, 0)]
+    text = " ".join(f"{time:.12e} {{{level}*vddd}}" for time, level in points)
+    return f"V{name} {name} 0 pwl({text})\n"
+
+
+def pixel_transfer(corner, photocurrents, tag):
+    """Column voltage at the hold of row 1 for each photocurrent, each pixel on a column of its own."""
+    start = row_start(0)
+    reset_start, reset_stop, select_start, select_stop = pixel_timing(start)
+    columns = range(len(photocurrents))
+    deck = [corner.preamble(f"pixel transfer {tag}"), bench.supplies(),
+            bench.references([f"ibias{column}" for column in columns]),
+            logic_pwl("sh_l", start, [(0, bench.HOLD_CLOCK)]),
+            logic_pwl("col_en_l", start, [(0, None)]),
+            logic_pwl("clamp_en_l", start, [(bench.HOLD_CLOCK + 1, None)])]
+    probes = []
+    for column, current in zip(columns, photocurrents):
+        text = bench.pixel(column, reset_start, reset_stop, select_start, select_stop, current)
+        deck.append(text.replace(" col 0 pixel3t", f" col{column} 0 pixel3t"))
+        deck.append(f"Xshbuf{column} sh_l 0 0 vddd vddd sh{column} sky130_fd_sc_hd__buf_2\n"
+                    f"Xshinv{column} sh_l 0 0 vddd vddd shb{column} sky130_fd_sc_hd__inv_2\n"
+                    f"Xcolbuf{column} col_en_l 0 0 vddd vddd colen{column} sky130_fd_sc_hd__buf_1\n"
+                    f"Xclampbuf{column} clamp_en_l 0 0 vddd vddd clampen{column} sky130_fd_sc_hd__buf_1\n"
+                    f"Xbias{column} col{column} colen{column} clampen{column} ibias{column} vclamp vdda 0 colbias\n"
+                    f"Xhold{column} col{column} sh{column} shb{column} vsh{column} vdda 0 samplehold\n"
+                    f"Ccolumn{column} col{column} 0 {bench.COLUMN_LOAD:g}\n")
+
+        # load the column with the other five pixels, unselected
+        for other in range(5):
+            deck.append(f"Xidle{column}_{other} vddpix idle{column}_{other} 0 0 col{column} 0 pixel3t\n")
+        probes.append(f"v(col{column})")
+
+    stop = hold_time(start) + 100e-9
+    deck.append(f".save {' '.join(probes)}\n.control\ntran 1n {stop:.9e}\n"
+                f"wrdata transfer_{tag}.txt {' '.join(probes)}\n.endc\n.end\n")
+    spice.run("".join(deck), f"transfer_{tag}", corner.folder)
+    waves = read_wrdata(corner.folder / f"transfer_{tag}.txt", probes)
+    return np.array([waves.at(probe, hold_time(start)) for probe in probes])
+
+
+def offset(corner):
+    """Offset of the held sample against VINT at the comparator's trip, with the real S/H and comparator."""
+    start = TRANSFER_FIRST
+    ramp_start = hold_time(start) + 200e-9
+    low, high = OFFSET_LEVEL - OFFSET_SPAN, OFFSET_LEVEL + OFFSET_SPAN
+    points = [(0, low), (ramp_start, low), (ramp_start + OFFSET_RAMP, high),
+              (ramp_start + 2 * OFFSET_RAMP, low)]
+    ramp = " ".join(f"{time:.9e} {level:.6f}" for time, level in points)
+    stop = ramp_start + 2 * OFFSET_RAMP
+    deck = [corner.preamble("comparator offset"), bench.supplies(), bench.references(),
+            logic_pwl("sh_l", start, [(0, bench.HOLD_CLOCK)]),
+            logic_pwl("cmp_en_l", start, [(bench.HOLD_CLOCK + 1, None)]),
+            f"Vcolumn column_source 0 {OFFSET_LEVEL:.6f}\nRcolumn column_source col 20k\n"
+            f"Ccolumn col 0 {bench.COLUMN_LOAD:g}\n",
+            "Xshbuf sh_l 0 0 vddd vddd sh sky130_fd_sc_hd__buf_2\n"
+            "Xshinv sh_l 0 0 vddd vddd shb sky130_fd_sc_hd__inv_2\n"
+            "Xcmpbuf cmp_en_l 0 0 vddd vddd cmp_en sky130_fd_sc_hd__buf_1\n"
+            "Xhold col sh shb vsh vdda 0 samplehold\n"
+            "Xcomparator vsh vint cmp_en comp vdda 0 comparator\n"
+            "Xcompbuf comp 0 0 vddd vddd comp_out sky130_fd_sc_hd__buf_1\n",
+            f"Vint vint_source 0 pwl({ramp})\nRint vint_source vint 1k\n"
+            "Xcint vint 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=50\n",
+            ".save v(col) v(vint) v(comp_out) v(vddd)\n.control\n"
+            f"tran 1n {stop:.9e}\nwrdata offset.txt v(col) v(vint) v(comp_out) v(vddd)\n.endc\n.end\n"]
+    spice.run("".join(deck), "offset", corner.folder)
+    waves = read_wrdata(corner.folder / "offset.txt", ["col", "vint", "comp", "vddd"])
+    after = waves.time > ramp_start + 50e-9
+    time, comp = waves.time[after], waves["comp"][after]
+    falls = measure.crossings(time, comp, 0.5 * corner.vddd, rising=False)
+    rises = measure.crossings(time, comp, 0.5 * corner.vddd, rising=True)
+    if falls.size != 1 or rises.size != 1:
+        raise measure.MeasureError(f"offset ramps gave {falls.size} falling and {rises.size} rising trips")
+    column = waves.at("col", hold_time(start))
+    return measure.trip_offset(waves.at("vint", falls[0]), waves.at("vint", rises[0]), column)
+
+
+def integrator_transfer(corner):
+    """LSB and reset level from ramps of several lengths through the real steering."""
+    names = bench.LOGIC_OUTPUTS
+    events = [(0.0, {})]
+    column = [(0.0, bench.VRST)]
+    samples = []
+    for index, counts in enumerate(TRANSFER_COUNTS):
+        start = TRANSFER_FIRST + index * TRANSFER_ROW
+        stop = SIGN_CLOCK + counts
+        events += [(clock_edge(start, 0), {"int_rst": 1, "sh": 1}),
+                   (clock_edge(start, 148), {"int_rst": 0}),
+                   (clock_edge(start, bench.HOLD_CLOCK), {"sh": 0}),
+                   (clock_edge(start, 151), {"cmp_en": 1}),
+                   (clock_edge(start, 152), {"src_en": 1}),
+                   (clock_edge(start, SIGN_CLOCK), {"up": 1}),
+                   (clock_edge(start, stop), {"up": 0}),
+                   (clock_edge(start, stop + 2), {"src_en": 0, "cmp_en": 0})]
+        level = bench.VRST + counts * NOMINAL_LSB
+        column += [(start - 10e-9, column[-1][1]), (start, level)]
+        samples.append(clock_edge(start, stop + 20))
+    (corner.folder / "transfer_logic.txt").write_text(bench.digital_source(events, names))
+    finish = TRANSFER_FIRST + len(TRANSFER_COUNTS) * TRANSFER_ROW
+    drive = " ".join(f"{time:.9e} {level:.6f}" for time, level in column)
+    deck = [corner.preamble("integrator transfer", ["integrator", "channel"]),
+            bench.supplies(), bench.references(),
+            f"Astimulus [{' '.join(names)}] stimulus\n"
+            ".model stimulus d_source input_file=\"transfer_logic.txt\"\n",
+            bench.logic_bridges(), bench.channel_instance(),
+            f"Vcolumn column_source 0 pwl({drive})\nRcolumn column_source col 20k\n",
+            ".save v(vint)\n.control\n"
+            f"tran 1n {finish:.9e}\nwrdata integrator.txt v(vint)\n.endc\n.end\n"]
+    spice.run("".join(deck), "integrator", corner.folder)
+    waves = read_wrdata(corner.folder / "integrator.txt", ["vint"])
+    volts = waves.at("vint", np.array(samples))
+    lsb, reset_level = measure.linear_fit(TRANSFER_COUNTS, volts)
+    residual = volts - (reset_level + lsb * np.array(TRANSFER_COUNTS))
+    return lsb, reset_level, float(np.max(np.abs(residual)) / lsb)
+
+
+def find_photocurrents(corner, targets):
+    """Photocurrents that put the column at each target at the hold, and the pixel's dark level."""
+    coarse = np.linspace(0.0, 6e-9, 13)
+    columns = pixel_transfer(corner, coarse, "coarse")
+    dark = float(columns[0])
+    wanted = np.array(sorted(set(targets)))
+    if np.any(wanted > dark):
+        return dark, None
+    below = np.nonzero(columns < wanted.min())[0]
+    if below.size == 0:
+        raise measure.MeasureError("a target lies below the coarse photocurrent sweep")
+    span = slice(0, below[0] + 1)
+    coarse, columns = coarse[span], columns[span]
+    if np.any(np.diff(columns) >= 0):
+        raise measure.MeasureError("the pixel transfer is not monotonic above the targets")
+    currents = np.interp(wanted, columns[::-1], coarse[::-1])
+    slope = np.gradient(columns, coarse)
+
+    # refine each photocurrent by Newton steps on its own column
+    for attempt in range(4):
+        reached = pixel_transfer(corner, currents, f"fine{attempt}")
+        error = reached - wanted
+        if np.all(np.abs(error) < SEARCH_TOLERANCE * NOMINAL_LSB):
+            break
+        currents = currents - error / np.interp(currents, coarse, slope)
+    else:
+        raise measure.MeasureError("the photocurrent search did not converge")
+    return dark, dict(zip(wanted, currents))
+
+
+def main_run(corner, photocurrents, tag="sequence"):
+    """Rows of the whole channel with its logic, from the supplies' power-up, one a pixel."""
+    names = ["rst_n", "row_start", "frame_start"]
+    events = [(0.0, {}), (bench.RESET_RELEASE, {"rst_n": 1})]
+    for row in range(len(photocurrents)):
+        start = row_start(row)
+        events += [(start, {"row_start": 1, "frame_start": int(row == 0)}),
+                   (start + bench.CLOCK, {"row_start": 0})]
+    events.append((row_start(1), {"frame_start": 0}))
+    (corner.folder / "stimulus.txt").write_text(bench.digital_source(events, names))
+
+    deck = [corner.preamble(f"channel rows {tag}", ["integrator", "channel"]),
+            bench.supplies(), bench.references(), bench.clock(), bench.control(corner.root),
+            bench.logic_bridges(), bench.channel_instance()]
+    for row, current in enumerate(photocurrents):
+        deck.append(bench.pixel(row, *pixel_timing(row_start(row)), current))
+    stop = row_start(len(photocurrents)) + 100e-9
+    wires = " ".join(["clk"] + bench.LOGIC_OUTPUTS + bench.CODE_BITS + ["valid", "comp"])
+    deck.append(".save v(col) v(vsh) v(vint) v(vdda) v(vddpix) i(vdda) i(vddpix) "
+                + " ".join(f"v({name}_l)" for name in bench.LOGIC_OUTPUTS) + "\n"
+                ".control\n"
+                f"tran 1n {stop:.9e}\n"
+                f"wrdata {tag}.txt v(col) v(vsh) v(vint) v(vdda) v(vddpix) i(vdda) i(vddpix) "
+                + " ".join(f"v({name}_l)" for name in bench.LOGIC_OUTPUTS) + "\n"
+                f"eprvcd {wires} > {tag}.vcd\n"
+                ".endc\n.end\n")
+    spice.run("".join(deck), tag, corner.folder, timeout=2400)
+    columns = ["col", "vsh", "vint", "vdda", "vddpix", "idda", "iddpix"] + \
+              [f"{name}_l" for name in bench.LOGIC_OUTPUTS]
+    return read_wrdata(corner.folder / f"{tag}.txt", columns), read_vcd(corner.folder / f"{tag}.vcd")
+
+
+def main():
+    corner = spice.Corner.from_environment()
+    print(f"sequence at {corner.name}", file=sys.stderr, flush=True)
+
+    # Measure LSB, reset level and offset at this corner
+    lsb, reset_level, residual = integrator_transfer(corner)
+    print(f"lsb_mv = {lsb * 1e3:.5f}")
+    print(f"transfer_residual_lsb = {residual:.4f}")
+    print(f"reset_level_v = {reset_level:.6f}")
+    channel_offset = offset(corner)
+    print(f"offset_mv = {channel_offset * 1e3:.4f}")
+
+    # Set the pixels on integer positions
+    targets = [reset_level - channel_offset + position * lsb for position in POSITIONS]
+    dark, currents = find_photocurrents(corner, targets)
+    print(f"dark_v = {dark:.4f}")
+    if currents is None:
+        print(f"a target lies above the pixel's dark level ({dark:.4f} V)", file=sys.stderr)
+        return 1
+    photocurrents = [currents[target] for target in targets]
+
+    # Run the sequence
+    waves, events = main_run(corner, photocurrents)
+    reports = measure.conversions(events)
+    codes = []
+    for row in range(len(POSITIONS)):
+        start, end = row_start(row), row_start(row) + bench.ROW
+        found = [code for time, code in reports if start <= time < end]
+        codes.append(found[0] if len(found) == 1 else None)
+    columns = waves.at("col", np.array([hold_time(row_start(row)) for row in range(len(POSITIONS))]))
+    ideal = measure.ideal_code(columns, channel_offset, reset_level, lsb)
+
+    for row, (code, target) in enumerate(zip(codes, ideal)):
+        print(f"code_{row + 1} = {code if code is not None else -1}")
+        print(f"ideal_{row + 1} = {target:.3f}")
+    power = measure.average_power(waves.time, [(waves["vdda"], -waves["idda"]),
+                                               (waves["vddpix"], -waves["iddpix"])],
+                                  row_start(0), row_start(len(POSITIONS)))
+    print(f"power_uw = {power * 1e6:.4f}")
+
+    misses = [row + 1 for row, target in enumerate(ideal)
+              if abs(target - POSITIONS[row]) > TARGET_TOLERANCE]
+    if misses:
+        print(f"rows {misses} are off their integer positions by more than {TARGET_TOLERANCE} LSB",
+              file=sys.stderr)
+        return 1
+    if any(code is None for code in codes):
+        print("a code is missing", file=sys.stderr)
+        return 1
+    print(f"code_error_lsb = {measure.code_error(codes, ideal):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,181 @@
+// Difference ramp conversion control
+
+module ramp_ctrl #(
+    parameter int K = 3,
+    parameter int N_MAX = 512,
+    parameter int T_RST_OPEN = 148,
+    parameter int T_HOLD = 150,
+    parameter int T_CLAMP = 151,
+    parameter int T_WAKE = 152,
+    parameter int T_SIGN = 162
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       row_start,
+    input  logic       frame_start,
+    input  logic       comp,
+    output logic       sh,
+    output logic       cmp_en,
+    output logic       src_en,
+    output logic       col_en,
+    output logic       clamp_en,
+    output logic       up,
+    output logic       dn,
+    output logic       int_rst,
+    output logic [7:0] code,
+    output logic       valid
+);
+
+  typedef enum logic [2:0] {
+    IDLE,
+    SAMPLE,
+    SETTLE,
+    RAMP,
+    REPORT,
+    POWER_DOWN
+  } phase_t;
+
+  phase_t       phase;
+  logic [9:0]   clock_count;
+  logic [7:0]   state;
+  logic [8:0]   ramp_count;
+  logic [9:0]   counts_since_reset;
+  logic         direction_up;
+  logic         reset_pending;
+  logic         reset_row;
+  logic [1:0]   comp_sync;
+  logic         comp_seen;
+  logic         flipped;
+  logic         at_limit;
+  logic         long_enough;
+
+  // Synchronise comparator
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) comp_sync <= 2'b00;
+    else comp_sync <= {comp_sync[0], comp};
+  end
+  assign comp_seen = comp_sync[1];
+
+  // Stop conditions of the ramp
+  assign flipped = direction_up ? !comp_seen : comp_seen;
+  assign long_enough = ramp_count >= 9'(K - 1);
+  assign at_limit = direction_up ? (state == 8'd254) : (state == 8'd1);
+
+  // Row sequencer
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase <= IDLE;
+      clock_count <= '0;
+      state <= '0;
+      ramp_count <= '0;
+      counts_since_reset <= '0;
+      direction_up <= 1'b1;
+      reset_pending <= 1'b1;
+      reset_row <= 1'b0;
+      sh <= 1'b0;
+      cmp_en <= 1'b0;
+      src_en <= 1'b0;
+      col_en <= 1'b0;
+      clamp_en <= 1'b0;
+      up <= 1'b0;
+      dn <= 1'b0;
+      int_rst <= 1'b0;
+      code <= '0;
+      valid <= 1'b0;
+    end else begin
+      valid <= 1'b0;
+
+      if (row_start) begin
+        // Start a row: track the column, and reset the integrator where needed
+        phase <= SAMPLE;
+        clock_count <= 10'd1;
+        reset_row <= reset_pending || frame_start;
+        int_rst <= reset_pending || frame_start;
+        reset_pending <= 1'b0;
+        col_en <= 1'b1;
+        sh <= 1'b1;
+        cmp_en <= 1'b0;
+        src_en <= 1'b0;
+        clamp_en <= 1'b0;
+        up <= 1'b0;
+        dn <= 1'b0;
+      end else if (phase != IDLE) begin
+        clock_count <= clock_count + 10'd1;
+
+        case (phase)
+          SAMPLE: begin
+            if (clock_count == 10'(T_RST_OPEN)) begin
+              int_rst <= 1'b0;
+              if (reset_row) begin
+                state <= '0;
+                counts_since_reset <= '0;
+              end
+            end
+            if (clock_count == 10'(T_HOLD)) sh <= 1'b0;
+            // Clamp only after the hold, so that it never shares the sink with a sampled pixel
+            if (clock_count == 10'(T_CLAMP)) begin
+              clamp_en <= 1'b1;
+              cmp_en <= 1'b1;
+            end
+            if (clock_count == 10'(T_WAKE)) begin
+              src_en <= 1'b1;
+              phase <= SETTLE;
+            end
+          end
+
+          SETTLE: begin
+            if (clock_count == 10'(T_SIGN)) begin
+              direction_up <= comp_seen;
+              ramp_count <= '0;
+              if (comp_seen ? (state == 8'd255) : (state == 8'd0)) begin
+                // Already at the end of the range: report it without steering
+                phase <= REPORT;
+              end else begin
+                up <= comp_seen;
+                dn <= !comp_seen;
+                phase <= RAMP;
+              end
+            end
+          end
+
+          RAMP: begin
+            state <= direction_up ? state + 8'd1 : state - 8'd1;
+            ramp_count <= ramp_count + 9'd1;
+            // Ramp at least K counts, so that a flip before the ramp cannot cut the code short
+            if ((flipped && long_enough) || at_limit) begin
+              up <= 1'b0;
+              dn <= 1'b0;
+              phase <= REPORT;
+            end
+          end
+
+          REPORT: begin
+            valid <= 1'b1;
+            if (direction_up)
+              code <= (state == 8'd255) ? 8'd255 : ((state >= 8'(K)) ? state - 8'(K) : 8'd0);
+            else
+              code <= (state == 8'd0) ? 8'd0 : ((state <= 8'(255 - K)) ? state + 8'(K) : 8'd255);
+            counts_since_reset <= (counts_since_reset + 10'(ramp_count) > 10'(N_MAX))
+                ? 10'(N_MAX + 1) : counts_since_reset + 10'(ramp_count);
+            // Reset the integrator next row after saturation or a long run of counts
+            if (state == 8'd0 || state == 8'd255 ||
+                counts_since_reset + 10'(ramp_count) > 10'(N_MAX))
+              reset_pending <= 1'b1;
+            phase <= POWER_DOWN;
+          end
+
+          POWER_DOWN: begin
+            cmp_en <= 1'b0;
+            src_en <= 1'b0;
+            col_en <= 1'b0;
+            clamp_en <= 1'b0;
+            phase <= IDLE;
+          end
+
+          default: phase <= IDLE;
+        endcase
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,20 @@
+// Co-simulation wrapper of the conversion control
+
+// The ports are packed into one input and one output vector, because vlnggen
+// reorders separate ports. The first node of a d_cosim port list is the most
+// significant bit, so the concatenations below read in netlist order.
+module ramp_ctrl_cosim (
+    input  logic [4:0]  in_bits,
+    output logic [16:0] out_bits
+);
+
+  logic clk, rst_n, row_start, frame_start, comp;
+  logic sh, cmp_en, src_en, col_en, clamp_en, up, dn, int_rst, valid;
+  logic [7:0] code;
+
+  assign {clk, rst_n, row_start, frame_start, comp} = in_bits;
+  assign out_bits = {sh, cmp_en, src_en, col_en, clamp_en, up, dn, int_rst, code, valid};
+
+  ramp_ctrl control (.*);
+
+endmodule
