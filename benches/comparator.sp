@@ -32,8 +32,11 @@ Vsweep sh_sweep sh_src DC 0
 Rsh sh_sweep VSH 50
 XCsh VSH VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
+* reference current, on all the time
+Icmp VDDA ibias_cmp 1u
+
 * device under test and its load
-Xdut VSH VINT CMP_EN COMP VDDA VSS comparator
+Xdut VSH VINT CMP_EN COMP ibias_cmp VDDA VSS comparator
 Xload COMP VSS VSS VDDD VDDD comp_buf sky130_fd_sc_hd__buf_1
 
 .control

@@ -2,7 +2,7 @@
 
 * Logic-level inputs (suffix _L) come from the conversion control on VDDD.
 * COMP_OUT is the buffered comparator output on VDDD. VSH and VINT are brought out for probing.
-.subckt channel COL VSH VINT COMP_OUT IREF IBIAS VCLAMP VRST
+.subckt channel COL VSH VINT COMP_OUT IREF IBIAS IBIAS_CMP VCLAMP VRST
 + SH_L CMP_EN_L SRC_EN_L COL_EN_L CLAMP_EN_L UP_L DN_L INT_RST_L VDDA VDDD VSS
 
 * drive sample and hold
@@ -23,7 +23,7 @@ Xsources IREF IUP IDN VDDA VSS isrc
 Xintegrator IUP IDN UP_L DN_L SRC_EN_L INT_RST_L VINT COL VRST VDDA VDDD VSS integrator
 
 * comparator and its output buffer
-Xcomparator VSH VINT CMP_EN COMP VDDA VSS comparator
+Xcomparator VSH VINT CMP_EN COMP IBIAS_CMP VDDA VSS comparator
 Xcompbuf COMP VSS VSS VDDD VDDD COMP_OUT sky130_fd_sc_hd__buf_1
 
 * wire load estimates
@@ -33,6 +33,4 @@ Cw_cmpen CMP_EN VSS 5f
 Cw_colen COL_EN VSS 5f
 Cw_clampen CLAMP_EN VSS 5f
 Cw_comp COMP VSS 3f
-Cw_iup IUP VSS 5f
-Cw_idn IDN VSS 5f
 .ends channel

@@ -1,39 +1,49 @@
 * comparator
-.subckt comparator VSH VINT CMP_EN COMP VDDA VSS
+.subckt comparator VSH VINT CMP_EN COMP IBIAS VDDA VSS
 
-* bias branch, off while CMP_EN is low
-* The bias current follows VDDA minus Vsg, so it spreads about 5x from ss_cold to ff_hot.
-XPB pbias pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRB pbias rbot VSS sky130_fd_pr__res_high_po w=0.35 l=120
-XNB rbot CMP_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reference diode, always on
+XNR IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* enabled bias branch
+* 10.5/2: 1:5.25 of the reference, 6.1 to 6.7 uA over the corners
+XNM nm IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10.5 l=2 ad=3.05 as=3.05 pd=21.58 ps=21.58
+XNS pbias CMP_EN nm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 4/0.35: 1:6 to the tail (a narrower diode loses the ratio to narrow-width Vt shift)
+XPB pbias pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPU pbias CMP_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * preamplifier
-* 32/0.5 tail: 4x the bias diode, under 0.2 V at its current
-XT1 s1 pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 8/0.3 pair: moderate inversion, small drain load on d1 and d2
-XM1 d1 VSH s1 s1 sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2 d2 VINT s1 s1 sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* lvt loads keep d1 and d2 low enough for a 0.2 V input
-XN1 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN2 d2 d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* cross pair at 0.6 of the diodes: gain about 4 without hysteresis
-XC1 d1 d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.3 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XC2 d2 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.3 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* 24/0.35 tail: low Vdsat, stays saturated at 0.6 V in, 1.62 V, -20 C
+XT1 s1 pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 24/0.15 pair: minimum length for the lowest Vsg at ss and -20 C
+XM1 d1 VSH s1 s1 sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM2 d2 VINT s1 s1 sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* Hold the tail node at VSS while disabled. Left floating it decays with the time since the last
+* conversion, and the pair's wake-up kick on VINT, which keeps its charge, then changes from row to row.
+XNS1 s1 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN1 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.3 ad=0.41 as=0.41 pd=3.38 ps=3.38
+XN2 d2 d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.3 ad=0.41 as=0.41 pd=3.38 ps=3.38
+* cross pair at 0.36 of the diodes: more is slower out of overload
+XC1 d1 d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XC2 d2 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* second gain stage
-XT4 s4 pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XM7 mir d2 s4 s4 sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM8 x d1 s4 s4 sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XN7 mir mir VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XN8 x mir VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* second stage
+* 1.8/0.3: 1.3x copies of the preamplifier loads, so the stage needs no tail
+XN7 mir d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.3 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XN8 x d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.3 ad=0.52 as=0.52 pd=4.18 ps=4.18
+* Keep the mirror at 1/0.15 because the capacitance on x sets the delay.
+* At L = 0.2 the gain and noise are better but the delay grows by 0.8 ns.
+XP7 mir mir VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP8 x mir VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* x held low while disabled
+XNX x enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* output inverter, threshold near the balance of x
-XPY y x VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XNY y x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* third stage
+* PY and NY are 0.42 copies of P8 and N7, so y trips where x balances at every corner.
+XPY y x VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNY y d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.76 l=0.3 ad=0.22 as=0.22 pd=2.1 ps=2.1
 
 * output gate, low while disabled
-* x floats low when the stage is off, so COMP is gated with the enable instead of pulling x.
 XPE enb CMP_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XNE enb CMP_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPO1 nor enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -42,14 +52,15 @@ XNO1 COMP y VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58
 XNO2 COMP enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire load estimates
-Cw1 pbias VSS 5f
-Cw2 s1 VSS 3f
-Cw3 d1 VSS 2f
-Cw4 d2 VSS 2f
-Cw5 s4 VSS 2f
-Cw6 mir VSS 1f
-Cw7 x VSS 2f
-Cw8 y VSS 1f
-Cw9 enb VSS 1f
-Cw10 COMP VSS 2f
+Cw1 IBIAS VSS 2f
+Cw2 nm VSS 1f
+Cw3 pbias VSS 5f
+Cw4 s1 VSS 3f
+Cw5 d1 VSS 2f
+Cw6 d2 VSS 2f
+Cw7 mir VSS 1f
+Cw8 x VSS 2f
+Cw9 y VSS 1f
+Cw10 enb VSS 1f
+Cw11 COMP VSS 2f
 .ends comparator

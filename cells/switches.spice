@@ -6,6 +6,7 @@
 * INT and DUMP are the same size, so the charge that DUMP leaves on the source node at steer-on equals what INT takes back at steer-off.
 xui IUP UP_INT VINT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15: passes 3 uA at 0.7 V and ss_cold, 0.42 passes less than 400 nA
 xud IUP UP_DUMP COL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to xui
+* Both sources idle onto VRST, where their currents cancel. Every node facing VINT through an open switch then sits at 0.18 V or above, so no switch leaks at Vgs = 0.
 xuz IUP IDLE VRST VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 
 * Down source steering
@@ -14,13 +15,9 @@ xdd IDN DN_DUMP COL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xdz IDN IDLE VRST VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 
 * Integrator reset T-switch
-* Both sources idle onto VRST, where their currents cancel. Every node facing VINT through an open switch then sits at 0.18 V or above, so no switch leaks at Vgs = 0.
-xr1 VINT RST rmid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the dummy, so half its channel charge is cancelled
+xr1 VINT RST rmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum: least junction leakage onto VINT
 xr2 rmid RST VRST VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 2 pF settles in 1.5 us with margin
 xr3 rmid RST_B VRST VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; shunt holds the middle at VRST while open
-
-* Reset dummy
-xrd VINT RST_B VINT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum: takes back the share of xr1's channel left on VINT
 
 * Wire loads
 Cw1 IUP VSS 5f ; wire load estimate

@@ -11,6 +11,7 @@ RESET_RELEASE = 1.5e-6
 # Bench references of the array
 IREF = 400e-9
 IBIAS = 250e-9
+IBIAS_CMP = 1e-6
 CLAMP_LEVEL = 0.185
 CLAMP_CURRENT = 2e-6
 VRST = 0.18
@@ -37,12 +38,13 @@ def supplies():
 def references(bias_nodes=("ibias",)):
     """The array's references: bias currents, clamp replica and integrator reset level.
 
-    IREF and IBIAS are drawn from VDDA and count in the channel's power. The clamp replica is shared by
+    IREF, IBIAS and the comparator's bias are drawn from VDDA and count in the channel's power. The clamp replica is shared by
     the array's columns, so it runs from a supply of its own.
     """
     rise = f"{SUPPLY_RISE:g}"
     lines = [f"Iref vdda iref pwl(0 0 {rise} {IREF:g})"]
     lines += [f"I{node} vdda {node} pwl(0 0 {rise} {IBIAS:g})" for node in bias_nodes]
+    lines += [f"Icmp vdda ibias_cmp pwl(0 0 {rise} {IBIAS_CMP:g})"]
     lines += [f"Vshared shared 0 pwl(0 0 {rise} {{vdd}})",
               f"Iclamp shared vclamp pwl(0 0 {rise} {CLAMP_CURRENT:g})",
               f"Vclamp_level clamp_level 0 {CLAMP_LEVEL:g}",
@@ -54,7 +56,7 @@ def references(bias_nodes=("ibias",)):
 
 
 def channel_instance():
-    return ("Xchannel col vsh vint comp_out iref ibias vclamp vrst "
+    return ("Xchannel col vsh vint comp_out iref ibias ibias_cmp vclamp vrst "
             + " ".join(f"{name}_l" for name in LOGIC_OUTPUTS)
             + " vdda vddd 0 channel\n"
             f"Ccolumn col 0 {COLUMN_LOAD:g}\n")
@@ -96,20 +98,29 @@ def control(root):
 
 
 def digital_source(events, names):
-    """A d_source file from (time, {name: 0 or 1}) events; each line holds every named bit."""
+    """A d_source file from (time, {name: 0 or 1}) events; events at one time are merged."""
+    merged = {}
+    for time, changes in events:
+        merged.setdefault(round(time, 15), {}).update(changes)
     state = {name: 0 for name in names}
     lines = ["* time " + " ".join(names)]
-    for time, changes in sorted(events, key=lambda event: event[0]):
-        state.update(changes)
+    for time in sorted(merged):
+        state.update(merged[time])
         lines.append(f"{time:.12e} " + " ".join(f"{state[name]}s" for name in names))
     return "\n".join(lines) + "\n"
 
 
 def pixel(index, reset_start, reset_stop, select_start, select_stop, photocurrent):
-    """One pixel of the bench's column with its photodiode and row drivers."""
+    """One pixel of the bench's column with its photodiode and row drivers.
+
+    The photocurrent flows from the reset until the pixel is selected. The bench integrates for a few
+    microseconds instead of a frame, so a photocurrent left on during the read would slew the column
+    far faster than a real pixel does.
+    """
+    light = pulse(reset_start, select_start, level=f"{photocurrent:.6e}")
     return (f"Xpixel{index} vddpix pd{index} rst{index} rs{index} col 0 pixel3t\n"
             f"Xdiode{index} 0 pd{index} sky130_fd_pr__diode_pw2nd_05v5 area={PD_AREA:g} perim={PD_PERIM:g}\n"
-            f"Iphoto{index} pd{index} 0 {photocurrent:.6e}\n"
+            f"Iphoto{index} pd{index} 0 {light}\n"
             f"Vrst{index} rst_drive{index} 0 {pulse(reset_start, reset_stop)}\n"
             f"Rrst{index} rst_drive{index} rst{index} 1k\n"
             f"Vrs{index} rs_drive{index} 0 {pulse(select_start, select_stop)}\n"

@@ -9,7 +9,7 @@ from .waveform import read_vcd, read_wrdata
 
 # Sample positions above the integrator's reset level, in LSB: +16, -16, 0, +1 and -1 steps
 POSITIONS = [20, 36, 20, 20, 21, 20]
-FIRST_ROW = 8e-6
+FIRST_ROW = 70e-6
 RESET_LEAD = 6e-6
 RESET_WIDTH = 1e-6
 TARGET_TOLERANCE = 0.1
@@ -19,13 +19,16 @@ LOGIC_DELAY = 0.4e-9
 # Integrator transfer: ramp lengths, each from a reset, with the column at the ramp's end
 TRANSFER_COUNTS = [20, 60, 100]
 TRANSFER_ROW = 3e-6
-TRANSFER_FIRST = 3e-6
+TRANSFER_FIRST = 70e-6
 NOMINAL_LSB = 2e-3
 
-# Offset: slow ramps of VINT across a held column level
+# Offset: slow ramps of VINT across a held column level, from 16 LSB below it
+# The comparator's wake-up kick on VINT depends on the input difference at wake-up, so the ramp starts
+# from the sequence's usual step.
 OFFSET_LEVEL = bench.VRST + 20 * NOMINAL_LSB
-OFFSET_SPAN = 8e-3
-OFFSET_RAMP = 8e-6
+OFFSET_SPAN = 16 * NOMINAL_LSB
+OFFSET_RAMP = 10e-6
+OFFSET_CINT = 2e-12
 
 SIGN_CLOCK = 162
 
@@ -41,6 +44,11 @@ def clock_edge(start, clock):
 
 def hold_time(start):
     return clock_edge(start, bench.HOLD_CLOCK)
+
+
+def column_time(start):
+    """When the column is read: just before the hold, ahead of the S/H switch's charge injection."""
+    return hold_time(start) - 2e-9
 
 
 def pixel_timing(start):
@@ -92,78 +100,90 @@ def pixel_transfer(corner, photocurrents, tag):
                 f"wrdata transfer_{tag}.txt {' '.join(probes)}\n.endc\n.end\n")
     spice.run("".join(deck), f"transfer_{tag}", corner.folder)
     waves = read_wrdata(corner.folder / f"transfer_{tag}.txt", probes)
-    return np.array([waves.at(probe, hold_time(start)) for probe in probes])
+    return np.array([waves.at(probe, column_time(start)) for probe in probes])
 
 
-def offset(corner):
-    """Offset of the held sample against VINT at the comparator's trip, with the real S/H and comparator."""
+def channel_stimulus(corner, tag, events, column, extra, probes, stop, reset_level=bench.VRST):
+    """Run the channel with its logic lines driven by a d_source, the column by a bench source."""
+    names = bench.LOGIC_OUTPUTS
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    (corner.folder / f"{tag}_logic.txt").write_text(bench.digital_source(events, names))
+    drive = " ".join(f"{time:.9e} {level:.6f}" for time, level in column)
+    references = bench.references().replace(f"Vrst reset_source 0 {bench.VRST:g}",
+                                            f"Vrst reset_source 0 {reset_level:.6f}")
+    deck = [corner.preamble(tag, ["integrator", "channel"]), bench.supplies(), references,
+            f"Astimulus [{' '.join(names)}] stimulus\n"
+            f".model stimulus d_source input_file=\"{tag}_logic.txt\"\n",
+            bench.logic_bridges(), bench.channel_instance(),
+            f"Vcolumn column_source 0 pwl({drive})\nRcolumn column_source col 20k\n", extra,
+            f".save {' '.join(probes)}\n.control\ntran 1n {stop:.9e}\n"
+            f"wrdata {tag}.txt {' '.join(probes)}\n.endc\n.end\n"]
+    spice.run("".join(deck), tag, corner.folder)
+    return read_wrdata(corner.folder / f"{tag}.txt", [probe[2:-1] for probe in probes])
+
+
+def row_events(start, up=0, down=0, reset=True):
+    """Logic events of one row with a ramp of a given number of counts."""
+    stop = SIGN_CLOCK + up + down
+    events = [(clock_edge(start, 0), {"int_rst": int(reset), "sh": 1, "src_en": 1}),
+              (clock_edge(start, 148), {"int_rst": 0}),
+              (clock_edge(start, bench.HOLD_CLOCK), {"sh": 0}),
+              (clock_edge(start, 151), {"cmp_en": 1})]
+    if up or down:
+        line = "up" if up else "dn"
+        events += [(clock_edge(start, SIGN_CLOCK), {line: 1}), (clock_edge(start, stop), {line: 0})]
+    events.append((clock_edge(start, stop + 2), {"src_en": 0, "cmp_en": 0}))
+    return events, stop
+
+
+def offset(corner, direction):
+    """Offset of the channel for one ramp direction: VINT at the trip against the held column.
+
+    VINT floats on Cint as in a conversion, so the comparator's wake-up kick lands on both inputs. The
+    kick depends on the sign of the input difference at wake-up, so each direction is measured from its
+    own side. The kick on VINT is taken out again, because the integrator's grid is read with the
+    comparator off.
+    """
+    sign = 1 if direction == "up" else -1
+    tag = f"offset_{direction}"
     start = TRANSFER_FIRST
-    ramp_start = hold_time(start) + 200e-9
-    low, high = OFFSET_LEVEL - OFFSET_SPAN, OFFSET_LEVEL + OFFSET_SPAN
-    points = [(0, low), (ramp_start, low), (ramp_start + OFFSET_RAMP, high),
-              (ramp_start + 2 * OFFSET_RAMP, low)]
-    ramp = " ".join(f"{time:.9e} {level:.6f}" for time, level in points)
-    stop = ramp_start + 2 * OFFSET_RAMP
-    deck = [corner.preamble("comparator offset"), bench.supplies(), bench.references(),
-            logic_pwl("sh_l", start, [(0, bench.HOLD_CLOCK)]),
-            logic_pwl("cmp_en_l", start, [(bench.HOLD_CLOCK + 1, None)]),
-            f"Vcolumn column_source 0 {OFFSET_LEVEL:.6f}\nRcolumn column_source col 20k\n"
-            f"Ccolumn col 0 {bench.COLUMN_LOAD:g}\n",
-            "Xshbuf sh_l 0 0 vddd vddd sh sky130_fd_sc_hd__buf_2\n"
-            "Xshinv sh_l 0 0 vddd vddd shb sky130_fd_sc_hd__inv_2\n"
-            "Xcmpbuf cmp_en_l 0 0 vddd vddd cmp_en sky130_fd_sc_hd__buf_1\n"
-            "Xhold col sh shb vsh vdda 0 samplehold\n"
-            "Xcomparator vsh vint cmp_en comp vdda 0 comparator\n"
-            "Xcompbuf comp 0 0 vddd vddd comp_out sky130_fd_sc_hd__buf_1\n",
-            f"Vint vint_source 0 pwl({ramp})\nRint vint_source vint 1k\n"
-            "Xcint vint 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=50\n",
-            ".save v(col) v(vint) v(comp_out) v(vddd)\n.control\n"
-            f"tran 1n {stop:.9e}\nwrdata offset.txt v(col) v(vint) v(comp_out) v(vddd)\n.endc\n.end\n"]
-    spice.run("".join(deck), "offset", corner.folder)
-    waves = read_wrdata(corner.folder / "offset.txt", ["col", "vint", "comp", "vddd"])
-    after = waves.time > ramp_start + 50e-9
-    time, comp = waves.time[after], waves["comp"][after]
-    falls = measure.crossings(time, comp, 0.5 * corner.vddd, rising=False)
-    rises = measure.crossings(time, comp, 0.5 * corner.vddd, rising=True)
-    if falls.size != 1 or rises.size != 1:
-        raise measure.MeasureError(f"offset ramps gave {falls.size} falling and {rises.size} rising trips")
-    column = waves.at("col", hold_time(start))
-    return measure.trip_offset(waves.at("vint", falls[0]), waves.at("vint", rises[0]), column)
+    events, _ = row_events(start)
+    wake = clock_edge(start, 151)
+    ramp_start = wake + 400e-9
+    stop = ramp_start + OFFSET_RAMP + 100e-9
+    events[-1] = (stop - 50e-9, events[-1][1])
+    amps = sign * 2 * OFFSET_SPAN / OFFSET_RAMP * OFFSET_CINT
+    points = [(0, 0), (ramp_start, 0), (ramp_start + 1e-9, amps), (ramp_start + OFFSET_RAMP, amps),
+              (ramp_start + OFFSET_RAMP + 1e-9, 0)]
+    current = " ".join(f"{time:.9e} {level:.6e}" for time, level in points)
+    waves = channel_stimulus(corner, tag, events, [(0.0, OFFSET_LEVEL)],
+                             f"Iramp 0 vint pwl({current})\n",
+                             ["v(col)", "v(vint)", "v(comp_out)"], stop,
+                             reset_level=OFFSET_LEVEL - sign * OFFSET_SPAN)
+    kick = waves.at("vint", ramp_start - 10e-9) - waves.at("vint", wake - 5e-9)
+    during = (waves.time > ramp_start) & (waves.time < ramp_start + OFFSET_RAMP)
+    trips = measure.crossings(waves.time[during], waves["comp_out"][during], 0.5 * corner.vddd,
+                              rising=(direction == "down"))
+    if trips.size != 1:
+        raise measure.MeasureError(f"the {direction} ramp gave {trips.size} trips")
+    column = waves.at("col", column_time(start))
+    return waves.at("vint", trips[0]) - kick - column, kick
 
 
 def integrator_transfer(corner):
     """LSB and reset level from ramps of several lengths through the real steering."""
-    names = bench.LOGIC_OUTPUTS
     events = [(0.0, {})]
     column = [(0.0, bench.VRST)]
     samples = []
     for index, counts in enumerate(TRANSFER_COUNTS):
         start = TRANSFER_FIRST + index * TRANSFER_ROW
-        stop = SIGN_CLOCK + counts
-        events += [(clock_edge(start, 0), {"int_rst": 1, "sh": 1}),
-                   (clock_edge(start, 148), {"int_rst": 0}),
-                   (clock_edge(start, bench.HOLD_CLOCK), {"sh": 0}),
-                   (clock_edge(start, 151), {"cmp_en": 1}),
-                   (clock_edge(start, 152), {"src_en": 1}),
-                   (clock_edge(start, SIGN_CLOCK), {"up": 1}),
-                   (clock_edge(start, stop), {"up": 0}),
-                   (clock_edge(start, stop + 2), {"src_en": 0, "cmp_en": 0})]
+        row, stop = row_events(start, up=counts)
+        events += row
         level = bench.VRST + counts * NOMINAL_LSB
         column += [(start - 10e-9, column[-1][1]), (start, level)]
         samples.append(clock_edge(start, stop + 20))
-    (corner.folder / "transfer_logic.txt").write_text(bench.digital_source(events, names))
     finish = TRANSFER_FIRST + len(TRANSFER_COUNTS) * TRANSFER_ROW
-    drive = " ".join(f"{time:.9e} {level:.6f}" for time, level in column)
-    deck = [corner.preamble("integrator transfer", ["integrator", "channel"]),
-            bench.supplies(), bench.references(),
-            f"Astimulus [{' '.join(names)}] stimulus\n"
-            ".model stimulus d_source input_file=\"transfer_logic.txt\"\n",
-            bench.logic_bridges(), bench.channel_instance(),
-            f"Vcolumn column_source 0 pwl({drive})\nRcolumn column_source col 20k\n",
-            ".save v(vint)\n.control\n"
-            f"tran 1n {finish:.9e}\nwrdata integrator.txt v(vint)\n.endc\n.end\n"]
-    spice.run("".join(deck), "integrator", corner.folder)
-    waves = read_wrdata(corner.folder / "integrator.txt", ["vint"])
+    waves = channel_stimulus(corner, "integrator", events, column, "", ["v(vint)"], finish)
     volts = waves.at("vint", np.array(samples))
     lsb, reset_level = measure.linear_fit(TRANSFER_COUNTS, volts)
     residual = volts - (reset_level + lsb * np.array(TRANSFER_COUNTS))
@@ -232,6 +252,16 @@ def main_run(corner, photocurrents, tag="sequence"):
     return read_wrdata(corner.folder / f"{tag}.txt", columns), read_vcd(corner.folder / f"{tag}.vcd")
 
 
+def ramp_direction(events, row):
+    """The direction the logic ramped in a row: "up" or "down"."""
+    start, end = row_start(row), row_start(row) + bench.ROW
+    ups = [time for time in events.edges("up") if start <= time < end]
+    downs = [time for time in events.edges("dn") if start <= time < end]
+    if len(ups) + len(downs) != 1:
+        raise measure.MeasureError(f"row {row + 1} ramped {len(ups)} times up and {len(downs)} times down")
+    return "up" if ups else "down"
+
+
 def main():
     corner = spice.Corner.from_environment()
     print(f"sequence at {corner.name}", file=sys.stderr, flush=True)
@@ -241,8 +271,12 @@ def main():
     print(f"lsb_mv = {lsb * 1e3:.5f}")
     print(f"transfer_residual_lsb = {residual:.4f}")
     print(f"reset_level_v = {reset_level:.6f}")
-    channel_offset = offset(corner)
-    print(f"offset_mv = {channel_offset * 1e3:.4f}")
+    offsets = {}
+    for direction in ("up", "down"):
+        offsets[direction], kick = offset(corner, direction)
+        print(f"offset_{direction}_mv = {offsets[direction] * 1e3:.4f}")
+        print(f"wake_kick_{direction}_mv = {kick * 1e3:.4f}")
+    channel_offset = 0.5 * (offsets["up"] + offsets["down"])
 
     # Set the pixels on integer positions
     targets = [reset_level - channel_offset + position * lsb for position in POSITIONS]
@@ -261,8 +295,10 @@ def main():
         start, end = row_start(row), row_start(row) + bench.ROW
         found = [code for time, code in reports if start <= time < end]
         codes.append(found[0] if len(found) == 1 else None)
-    columns = waves.at("col", np.array([hold_time(row_start(row)) for row in range(len(POSITIONS))]))
-    ideal = measure.ideal_code(columns, channel_offset, reset_level, lsb)
+    columns = waves.at("col", np.array([column_time(row_start(row)) for row in range(len(POSITIONS))]))
+    directions = [ramp_direction(events, row) for row in range(len(POSITIONS))]
+    ideal = np.array([measure.ideal_code(column, offsets[direction], reset_level, lsb)
+                      for column, direction in zip(columns, directions)])
 
     for row, (code, target) in enumerate(zip(codes, ideal)):
         print(f"code_{row + 1} = {code if code is not None else -1}")
@@ -272,8 +308,9 @@ def main():
                                   row_start(0), row_start(len(POSITIONS)))
     print(f"power_uw = {power * 1e6:.4f}")
 
-    misses = [row + 1 for row, target in enumerate(ideal)
-              if abs(target - POSITIONS[row]) > TARGET_TOLERANCE]
+    placed = measure.ideal_code(columns, channel_offset, reset_level, lsb)
+    misses = [row + 1 for row, position in enumerate(placed)
+              if abs(position - POSITIONS[row]) > TARGET_TOLERANCE]
     if misses:
         print(f"rows {misses} are off their integer positions by more than {TARGET_TOLERANCE} LSB",
               file=sys.stderr)

@@ -74,7 +74,7 @@ def run(deck_text, name, folder, timeout=3600):
     if result.returncode != 0:
         raise SimulationError(f"{name} exited with {result.returncode}; see {log}")
     for line in output.splitlines():
-        lowered = line.lower()
+        lowered = line.strip().lower()
         if lowered.startswith("error") or "fatal" in lowered or "simulation interrupted" in lowered \
                 or "timestep too small" in lowered:
             raise SimulationError(f"{name}: {line.strip()}; see {log}")

@@ -5,8 +5,7 @@ module ramp_ctrl #(
     parameter int N_MAX = 512,
     parameter int T_RST_OPEN = 148,
     parameter int T_HOLD = 150,
-    parameter int T_CLAMP = 151,
-    parameter int T_WAKE = 152,
+    parameter int T_WAKE = 151,
     parameter int T_SIGN = 162
 ) (
     input  logic       clk,
@@ -87,6 +86,7 @@ module ramp_ctrl #(
 
       if (row_start) begin
         // Start a row: track the column, and reset the integrator where needed
+        // The sources leave their idle rail now, so that their bias lines settle before the ramp.
         phase <= SAMPLE;
         clock_count <= 10'd1;
         reset_row <= reset_pending || frame_start;
@@ -95,7 +95,7 @@ module ramp_ctrl #(
         col_en <= 1'b1;
         sh <= 1'b1;
         cmp_en <= 1'b0;
-        src_en <= 1'b0;
+        src_en <= 1'b1;
         clamp_en <= 1'b0;
         up <= 1'b0;
         dn <= 1'b0;
@@ -113,12 +113,9 @@ module ramp_ctrl #(
             end
             if (clock_count == 10'(T_HOLD)) sh <= 1'b0;
             // Clamp only after the hold, so that it never shares the sink with a sampled pixel
-            if (clock_count == 10'(T_CLAMP)) begin
+            if (clock_count == 10'(T_WAKE)) begin
               clamp_en <= 1'b1;
               cmp_en <= 1'b1;
-            end
-            if (clock_count == 10'(T_WAKE)) begin
-              src_en <= 1'b1;
               phase <= SETTLE;
             end
           end

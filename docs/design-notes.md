@@ -1,0 +1,84 @@
+# Design notes
+
+Each entry is a failure met while the channel was designed, with its cause and the fix. Figures are from
+schematic simulations at the corner named.
+
+## Pixel, column bias and sample-and-hold
+
+**Dark level of 0.31 V at ss_cold.** The narrow lvt follower (1/0.5) and reset device (0.42/0.15) had a high
+threshold, so a soft reset from 1.62 V left too little on the photodiode. The follower is now 4/1 and the
+reset device 0.42/0.5, which raises the dark level to 0.40 V.
+
+**Column-bias mirror noise.** A 1/2 diode gave 161 µV of the 183 µV sampled on Csh, because its thermal noise
+is multiplied by the mirror ratio. A 2/4 diode with an 8 × 2/4 sink adds gate capacitance that filters it,
+and the total is 142 µV at ff_hot.
+
+**Clamp on while sampling.** The clamp and the pixel follower share the 2 µA sink like a differential pair, so
+a clamp enabled during sampling moves a 0.2 V pixel by 26 to 35 mV. The logic raises CLAMP_EN one clock after
+the hold, and the sampled value no longer moves.
+
+## Current sources and switches
+
+**No headroom for the NMOS copy at ss_cold.** A PMOS overdrive of 0.5 V left only 0.09 V on the PMOS gate
+line for the copy that feeds the NMOS diode. The PMOS now runs at about 0.35 V overdrive with more area.
+
+**Cascode gate on the bottom gate.** Tying the NMOS cascode gate to the bottom gate left the bottoms at 0.23 V.
+A separate diode from IREF at 1/27 of the cascode's W/L now sets them near 0.13 V.
+
+**Bow from DIBL.** Strong-inversion bottoms in triode turned cascode DIBL into 1.7 % bow over 0.2 to 0.6 V.
+Saturated bottoms near weak inversion, about 2000 µm² each, fixed it.
+
+**INT switch too small.** A 0.42/0.15 NMOS passes only 380 nA at 0.7 V at ss_cold, and one mismatch sample
+collapsed the up source. The steering switches are 1/0.15.
+
+**PMOS segment width.** Diode segments 4 µm wide ran 7 % stronger per µm than the 10 µm copies. Every PMOS now
+uses the same 10 µm unit.
+
+**Idle on the rails.** Idling the up source on VSS made its INT switch leak 3.5 pA at Vgs = 0 at ff_hot. Both
+sources idle on VRST, where their currents cancel to the mismatch.
+
+**Steps into the bias lines.** Wide cascodes carried output steps into the bias lines and left 0.24 LSB of
+uncounted charge per conversion. Smaller cascodes (14/1.4) brought it to about 0.04 LSB.
+
+**Wake-up into the column.** A source woken from VRST onto the column 110 ns before the ramp disturbs the IREF
+and NMOS gate lines, which settle over microseconds, and the down source leaves 0.03 to 0.07 LSB per
+conversion. The sources now leave their idle rail at clock 0, with the column bias.
+
+**Slow reference after power-up.** The PMOS gate line (about 20 pF) starts near VDDA after the supply ramp and
+is slewed by the 400 nA reference alone, so the currents settle only 40 to 60 µs after power-up.
+
+## Comparator
+
+**Diode loads gave no gain.** Plain lvt diode loads matched the input pair's transconductance, so the preamp
+gain was about 1 and the inverters set up to 25 mV of systematic offset. A cross pair adds gain.
+
+**Resistor bias spread.** A resistor from VDDA set 17 µA at ss_cold and 87 µA at ff_hot, so the delay missed
+at ss_cold and the current at ff_hot. The bias now comes from a 1 µA reference current.
+
+**Self-biased bias did not start.** A constant-gm bias with a capacitive kick stuck at 0.16 µA at ss_cold and
+took 359 ns at tt. It was dropped.
+
+**Current while off.** Pulling the second stage's output high while disabled opened a path backwards through
+the stage into its mirror load, 55 µA. The output is now gated low by the enable instead.
+
+**False wake-up.** An undriven second-stage output floated high while disabled, so COMP rose with CMP_EN. The
+node is held low while disabled.
+
+**Second-stage offset moved with corner.** The second stage balances at VDDA minus a PMOS Vsg while a plain
+inverter trips at an NMOS-set level, so the offset moved from -1.2 to +3.7 mV. A third stage of small copies
+of the second-stage devices now tracks the balance point.
+
+## Benches and flow
+
+**Comparator kick in the offset.** The first offset bench drove VINT from a source, so the comparator's
+wake-up kick landed on VSH alone and the measured offset was 1.7 LSB off. VINT now floats on Cint in the
+offset bench, and the kick on VINT is measured and taken out.
+
+**Pixels left integrating.** A pixel that kept its photocurrent after its read drove its photodiode into
+forward bias, and ngspice stopped with a time step too small. The bench photocurrent ends with the pixel's row.
+
+**Photocurrent search ran away.** A secant step from a saturated pixel went to a negative photocurrent. The
+search keeps the pixel transfer above its lowest target and stops after four steps.
+
+**Start-up file.** signoff's start-up file sets `ngbehavior=hsa`, which moves the dark level by 8 mV. Command
+benches write the same setting beside their decks.
