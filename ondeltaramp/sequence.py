@@ -22,13 +22,10 @@ TRANSFER_ROW = 3e-6
 TRANSFER_FIRST = 70e-6
 NOMINAL_LSB = 2e-3
 
-# Offset: slow ramps of VINT across a held column level, from 16 LSB below it
-# The comparator's wake-up kick on VINT depends on the input difference at wake-up, so the ramp starts
-# from the sequence's usual step.
+# Offset: bench ramps of VINT across a held column level, from 8 LSB away
 OFFSET_LEVEL = bench.VRST + 20 * NOMINAL_LSB
-OFFSET_SPAN = 16 * NOMINAL_LSB
-OFFSET_RAMP = 10e-6
-OFFSET_CINT = 2e-12
+OFFSET_SPAN = 8 * NOMINAL_LSB
+OFFSET_FIRST = 5e-6
 
 SIGN_CLOCK = 162
 
@@ -136,38 +133,57 @@ def row_events(start, up=0, down=0, reset=True):
     return events, stop
 
 
-def offset(corner, direction):
-    """Offset of the channel for one ramp direction: VINT at the trip against the held column.
+def trip(corner, direction, mode):
+    """VINT at the comparator's flip on a ramp that starts at the sign clock, as in a conversion.
 
-    VINT floats on Cint as in a conversion, so the comparator's wake-up kick lands on both inputs. The
-    kick depends on the sign of the input difference at wake-up, so each direction is measured from its
-    own side. The kick on VINT is taken out again, because the integrator's grid is read with the
-    comparator off.
+    The ramp comes from a bench current ("fast" at the conversion's rate, "slow" at a quarter of it) or
+    from the channel's own source through the steering ("steer"). Returns VINT at the flip less the held
+    column, in VINT's comparator-off frame (the wake-up kick taken out), the ramp's rate and the kick.
     """
     sign = 1 if direction == "up" else -1
-    tag = f"offset_{direction}"
-    start = TRANSFER_FIRST
-    events, _ = row_events(start)
+    steer = mode == "steer"
+    start = TRANSFER_FIRST if steer else OFFSET_FIRST
+    amps = bench.IREF / 4 if mode == "slow" else bench.IREF
+    counts = int(round(2 * OFFSET_SPAN / NOMINAL_LSB * bench.IREF / amps))
+    events, stop_clock = row_events(start, up=counts if steer and sign > 0 else 0,
+                                    down=counts if steer and sign < 0 else 0)
     wake = clock_edge(start, 151)
-    ramp_start = wake + 400e-9
-    stop = ramp_start + OFFSET_RAMP + 100e-9
-    events[-1] = (stop - 50e-9, events[-1][1])
-    amps = sign * 2 * OFFSET_SPAN / OFFSET_RAMP * OFFSET_CINT
-    points = [(0, 0), (ramp_start, 0), (ramp_start + 1e-9, amps), (ramp_start + OFFSET_RAMP, amps),
-              (ramp_start + OFFSET_RAMP + 1e-9, 0)]
-    current = " ".join(f"{time:.9e} {level:.6e}" for time, level in points)
-    waves = channel_stimulus(corner, tag, events, [(0.0, OFFSET_LEVEL)],
-                             f"Iramp 0 vint pwl({current})\n",
+    ramp_start = clock_edge(start, SIGN_CLOCK)
+    stop = clock_edge(start, SIGN_CLOCK + counts)
+    events[-1] = (clock_edge(start, SIGN_CLOCK + counts + 2), events[-1][1])
+    extra = ""
+    if not steer:
+        points = [(0, 0), (ramp_start, 0), (ramp_start + 0.1e-9, sign * amps), (stop, sign * amps)]
+        extra = "Iramp 0 vint pwl(" + " ".join(f"{time:.9e} {level:.6e}" for time, level in points) + ")\n"
+    tag = f"offset_{direction}_{mode}"
+    waves = channel_stimulus(corner, tag, events, [(0.0, OFFSET_LEVEL)], extra,
                              ["v(col)", "v(vint)", "v(comp_out)"], stop,
                              reset_level=OFFSET_LEVEL - sign * OFFSET_SPAN)
-    kick = waves.at("vint", ramp_start - 10e-9) - waves.at("vint", wake - 5e-9)
-    during = (waves.time > ramp_start) & (waves.time < ramp_start + OFFSET_RAMP)
-    trips = measure.crossings(waves.time[during], waves["comp_out"][during], 0.5 * corner.vddd,
+    kick = waves.at("vint", ramp_start - 2e-9) - waves.at("vint", wake - 5e-9)
+    during = (waves.time > ramp_start) & (waves.time < stop - 25e-9)
+    flips = measure.crossings(waves.time[during], waves["comp_out"][during], 0.5 * corner.vddd,
                               rising=(direction == "down"))
-    if trips.size != 1:
-        raise measure.MeasureError(f"the {direction} ramp gave {trips.size} trips")
+    if flips.size != 1:
+        raise measure.MeasureError(f"{tag} gave {flips.size} flips")
+    level = waves.at("vint", flips[0])
+    rate = (level - waves.at("vint", flips[0] - 20e-9)) / 20e-9
     column = waves.at("col", column_time(start))
-    return waves.at("vint", trips[0]) - kick - column, kick
+    return level - kick - column, rate, kick
+
+
+def offset(corner, direction):
+    """Offset of the channel for one ramp direction, referred to the held column, and the lag.
+
+    VINT floats on Cint as in a conversion, so the comparator's wake-up kick lands on both inputs. The
+    kick depends on the sign of the input difference, so each direction is measured from its own side.
+    Two bench ramps give the comparator's lag (level = trip + rate * lag), and the ramp through the real
+    steering then gives the trip with the INT switch's charge on VINT, which stays there while it is on.
+    """
+    fast, fast_rate, _ = trip(corner, direction, "fast")
+    slow, slow_rate, _ = trip(corner, direction, "slow")
+    lag = (fast - slow) / (fast_rate - slow_rate)
+    steered, steered_rate, kick = trip(corner, direction, "steer")
+    return steered - steered_rate * lag, lag, kick
 
 
 def integrator_transfer(corner):
@@ -273,8 +289,9 @@ def main():
     print(f"reset_level_v = {reset_level:.6f}")
     offsets = {}
     for direction in ("up", "down"):
-        offsets[direction], kick = offset(corner, direction)
+        offsets[direction], lag, kick = offset(corner, direction)
         print(f"offset_{direction}_mv = {offsets[direction] * 1e3:.4f}")
+        print(f"lag_{direction}_ns = {lag * 1e9:.3f}")
         print(f"wake_kick_{direction}_mv = {kick * 1e3:.4f}")
     channel_offset = 0.5 * (offsets["up"] + offsets["down"])
 

@@ -45,7 +45,21 @@ and NMOS gate lines, which settle over microseconds, and the down source leaves 
 conversion. The sources now leave their idle rail at clock 0, with the column bias.
 
 **Slow reference after power-up.** The PMOS gate line (about 20 pF) starts near VDDA after the supply ramp and
-is slewed by the 400 nA reference alone, so the currents settle only 40 to 60 µs after power-up.
+is slewed by the 400 nA reference alone, so the currents settled only 58 to 64 µs after power-up. A start-up
+kick (a 0.2 pF MIM coupling the supply ramp onto a node that pulls the PMOS gate line down and lifts the NMOS
+gate line until the NMOS line nears its operating point) halves this to 30 to 37 µs. The rest is the gate
+lines' own small-signal settling (poles near 33 and 58 kHz), which no aid that switches itself off can
+shorten. The first row therefore starts 70 µs after power-up in the sequence bench. A first kick that was
+too strong held the PMOS gate near 0 V and overshot the currents to 2 µA.
+
+**INT switch charge on VINT.** The INT switch's channel charge raised VINT by about a quarter LSB for as long
+as the switch was on, so up ramps crossed early and down ramps late, and the sequence read one code low. Half-size
+dummies on VINT, driven by the complement, now take that charge back.
+
+**Down conversions leave charge.** Each down conversion on the whole channel leaves about 0.15 LSB on VINT and
+each up conversion about 0.04 LSB, against 0.02 LSB in the budget. The steering bench alone shows 0.034 and
+0.011 LSB, so most of it comes with the comparator or the bias lines in the whole channel. The cause is not
+found yet, so the sequence's accumulated error grows by about 0.1 LSB a conversion.
 
 ## Comparator
 
@@ -64,6 +78,16 @@ the stage into its mirror load, 55 µA. The output is now gated low by the enabl
 **False wake-up.** An undriven second-stage output floated high while disabled, so COMP rose with CMP_EN. The
 node is held low while disabled.
 
+**Tail node left floating.** With the tail node floating while disabled, the pair's wake-up kick on VINT
+depended on how long the comparator had been off, so the first conversion after power-up read half an LSB
+off the later ones, and the integrator transfer bowed by 0.17 LSB over 20 to 100 counts. The tail is now held at
+VSS while disabled, and the transfer's residual fell to 0.025 LSB. Holding it at VDDA instead turned the pair
+fully on while disabled and drew 300 µW.
+
+**Lag too short for K = 3.** The faster comparator (delay about 3 ns) brought the lag from the crossing to the
+synchroniser's first flop to about 0.3 T at tt, so a sample just above an integer LSB read one code low. A
+delay line of seven kit delay cells after the comparator's buffer now centres the lag near half a period at tt.
+
 **Second-stage offset moved with corner.** The second stage balances at VDDA minus a PMOS Vsg while a plain
 inverter trips at an NMOS-set level, so the offset moved from -1.2 to +3.7 mV. A third stage of small copies
 of the second-stage devices now tracks the balance point.
@@ -77,8 +101,13 @@ offset bench, and the kick on VINT is measured and taken out.
 **Pixels left integrating.** A pixel that kept its photocurrent after its read drove its photodiode into
 forward bias, and ngspice stopped with a time step too small. The bench photocurrent ends with the pixel's row.
 
-**Photocurrent search ran away.** A secant step from a saturated pixel went to a negative photocurrent. The
-search keeps the pixel transfer above its lowest target and stops after four steps.
+**Photocurrent search ran away.** In the pixel bench a secant step from a saturated pixel went to a negative
+photocurrent and the run used 6 GB. The search now halves the current when saturated and stops after eight
+passes. The sequence bench keeps its pixel transfer above the lowest target and stops after four steps.
+
+**Column read during the hold edge.** The column was first read at the hold instant, where the S/H switch's
+charge injection moves it by 0.3 mV, so the pixel transfer and the sequence disagreed by 0.15 LSB. The column
+is now read 2 ns before the hold.
 
 **Start-up file.** signoff's start-up file sets `ngbehavior=hsa`, which moves the dark level by 8 mV. Command
 benches write the same setting beside their decks.
