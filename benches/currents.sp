@@ -9,13 +9,15 @@ vrst vrst 0 0.18
 * Sources and switches
 * Both currents are measured into VINT through their INT switches, one source at a time while the other dumps into COL.
 xsrc iref iup idn vdda 0 isrc
-xsw iup idn vint col vrst up_int up_dump dn_int dn_dump idle rst rst_b 0 switches
+xsw iup idn vint col vrst up_int up_int_b up_dump dn_int dn_int_b dn_dump idle rst rst_b 0 switches
 vint vint 0 0.4
 
 * Switch gates
 vupi up_int 0 {vddd}
+vupib up_int_b 0 0
 vupd up_dump 0 0
 vdni dn_int 0 0
+vdnib dn_int_b 0 {vddd}
 vdnd dn_dump 0 {vddd}
 vidle idle 0 0
 vrs rst 0 0
@@ -30,8 +32,10 @@ let high = v(high)[0]
 
 * Sweep the down source
 alter vupi dc=0
+alter vupib dc=$&high
 alter vupd dc=$&high
 alter vdni dc=$&high
+alter vdnib dc=0
 alter vdnd dc=0
 dc vint 0.2 0.6 0.01
 let idn = -i(vint)

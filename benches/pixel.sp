@@ -163,8 +163,8 @@ if settle_up gt settle
 end
 let pedestal_low = 1000 * (v(vshp)[13600] - v(colp)[13500])
 let pedestal_high = 1000 * (v(vshh)[13600] - v(colh)[13500])
-let clamp_error = 1000 * (v(vshw)[13600] - v(vshp)[13600])
-let clamp_error_on = 1000 * (v(vshe)[13600] - v(vshp)[13600])
+let clamp_error = 1000 * abs(v(vshw)[13600] - v(vshp)[13600])
+let clamp_error_on = 1000 * abs(v(vshe)[13600] - v(vshp)[13600])
 let clamp_col = v(cols)[3610]
 let droop = 1000 * (v(vshp)[21500] - v(vshp)[13600])
 

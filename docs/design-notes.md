@@ -86,7 +86,9 @@ fully on while disabled and drew 300 µW.
 
 **Lag too short for K = 3.** The faster comparator (delay about 3 ns) brought the lag from the crossing to the
 synchroniser's first flop to about 0.3 T at tt, so a sample just above an integer LSB read one code low. A
-delay line of seven kit delay cells after the comparator's buffer now centres the lag near half a period at tt.
+delay line of seven kit clock delay buffers (clkdlybuf4s50) after the comparator's buffer now centres the lag
+near half a period at tt. The kit's dlygate4sd3 served at tt, but one of its hvt devices fails BSIM4's
+parameter check at ss and -20 C (negative Dsub), which stops the transient.
 
 **Second-stage offset moved with corner.** The second stage balances at VDDA minus a PMOS Vsg while a plain
 inverter trips at an NMOS-set level, so the offset moved from -1.2 to +3.7 mV. A third stage of small copies
