@@ -100,13 +100,15 @@ Cases of the second reading
      - serious
      - The output branches never switch off. The switches steer each source to an idle rail while the
        channel is down, to the column during the wake-up and onto Cint during the ramp.
-     - sequence bench (transfer_residual_lsb: ramps of 20, 60 and 100 counts on one line)
+     - sequence bench (transfer_residual_lsb, 0.025 LSB at tt: ramps of 20, 60 and 100 counts lie on
+       one line); the transient wake-up ramp for the INL model comes with the model
    * - S2
      - A comparator flip between the sign decision and the ramp stops the ramp at once, and the code is
        2 to 3 LSB low.
      - serious
      - The ramp runs at least K counts before a flip can stop it.
-     - rtl/ramp_ctrl.sv; the sequence's step of 0 LSB; early flips in the logic bench are not built yet
+     - rtl/ramp_ctrl.sv; the sequence's step of 0 LSB (row 4 reads 20 against 20.05 at tt); early flips
+       in the logic bench are not built yet
    * - S3
      - Saturation at 255 leaves uncounted charge on Cint and never resets the integrator.
      - serious
@@ -117,7 +119,8 @@ Cases of the second reading
        several LSB high.
      - serious
      - The clamp is enabled at clock 151, after the hold, and before the sources dump into the column.
-     - pixel bench (clamp_error_mv against clamp_error_on_mv)
+     - pixel bench and the row clamp_after_hold (clamp_error_mv 0.000 mV against clamp_error_on_mv 26 to
+       35 mV with the clamp left on)
 
 Minor cases
 -----------

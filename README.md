@@ -60,26 +60,24 @@ conversion that saturated at 0 or 255 or that brought the counts since the last 
 Every figure comes from a run of the testbench named beside it, on the schematic (transistors with junction
 areas and estimated wire loads), unless it says otherwise. No block is drawn yet.
 
-Figures of `signoff run signoff/channel.toml` on 2026-12-23 (schematic; the sequence at tt also from
-`make sequence`). "pending" rows are listed with their reasons in `signoff/pending`.
+Figures of `signoff run signoff/channel.toml` as run by `.ci/run` on a clean clone on 2026-12-23
+(schematic). "pending" rows are listed with their reasons in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_tt: worst code error of the six-sample sequence | ≤ 1 LSB | 0.053 LSB | | | met |
-| sequence: the same at every corner | ≤ 1 LSB | 0.053 LSB | first run in CI | 1.009 LSB | pending |
-| power: sequence energy per sample plus powered-down current | ≤ 15 µW | 9.24 µW | | | met |
+| function_tt: worst code error of the six-sample sequence | ≤ 1 LSB | 0.054 LSB | | | met |
+| sequence: the same at every corner | ≤ 1 LSB | 0.054 LSB | 0.911 LSB | 1.009 LSB | pending |
+| power: sequence energy per sample plus powered-down current | ≤ 15 µW | 9.24 µW | (8.18 µW) | | met |
 | current_match: worst of 30 mismatch samples | ≤ 1.5 % | 0.90 % | 1.00 % | 0.85 % | met |
 | comparator_delay: 1.6 mV step, 0.2 and 0.6 V, -20/27/85 C | ≤ 5 ns | 3.33 ns | 3.72 ns | 3.00 ns | met on the schematic, layout not drawn |
 | noise at 85 C (estimate from .noise plus kT/C) | ≤ 0.6 mV | 0.636 mV | 0.613 mV | 0.666 mV | pending |
-| standby at 85 C (stretch) | ≤ 200 nA | 2854 nA | | 2919 nA | unmet, stretch |
+| standby at 85 C (stretch) | ≤ 200 nA | 2854 nA | 2838 nA | 2919 nA | unmet, stretch |
 | uncounted charge per conversion (project's own row) | ≤ 0.02 LSB | 0.034 LSB | | | pending |
-| clamp after hold (project's own row) | ≤ 0.2 mV | 0.000 mV | 0.000 mV | 0.000 mV | met (pixel bench) |
+| clamp after hold (project's own row) | ≤ 0.2 mV | 0.000005 mV | 0.000002 mV | 0.00004 mV | met (pixel bench) |
 | ramp_inl, model_agreement, saving (model) | | | | | model not built |
 | logic_bench, logic_reset, flow rows | | | | | not built |
 
-The current-match figures come from the same 30-sample runs by `signoff sim signoff/channel.toml currents`
-before the INT switch dummies were added; the dummies do not touch the currents (0.37 % on the nominal
-sample at tt afterwards). The standby figure includes the reference diode branches (0.8 µA), the always-on
+The standby figure includes the reference diode branches (0.8 µA), the always-on
 output branches of the sources (0.8 µA), the column bias reference (0.25 µA) and the comparator reference
 (1 µA), so it cannot reach 200 nA in a single channel. In an array the references are shared.
 
