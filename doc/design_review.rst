@@ -47,7 +47,8 @@ Serious cases
      - Steering off and sources off shared an edge, and the hold shared an edge with the wake-up.
      - serious
      - Steering back to the dump on the stop edge, power-down two clocks later. Hold at clock 150, clamp
-       and comparator at 151, sources into the dump at 152.
+       and comparator at 151. The sources leave their idle rail for the column at clock 0, so no source
+       wakes on the hold's edge.
      - rtl/ramp_ctrl.sv; sequence waveforms in docs/; the logic bench is not built yet
    * - R6
      - Make-before-break steering joined COL to Cint on every edge.
@@ -99,7 +100,7 @@ Cases of the second reading
        which recovers over microseconds while the ramp starts 110 ns later.
      - serious
      - The output branches never switch off. The switches steer each source to an idle rail while the
-       channel is down, to the column during the wake-up and onto Cint during the ramp.
+       channel is down, to the column from clock 0 of each row and onto Cint during the ramp.
      - sequence bench (transfer_residual_lsb, 0.025 LSB at tt: ramps of 20, 60 and 100 counts lie on
        one line); the transient wake-up ramp for the INL model comes with the model
    * - S2
