@@ -35,7 +35,7 @@ def supplies():
             f"Vddd vddd 0 pwl(0 0 {rise} {{vddd}})\n")
 
 
-def references(bias_nodes=("ibias",)):
+def references(bias_nodes=("ibias",), reset_level=VRST):
     """The array's references: bias currents, clamp replica and integrator reset level.
 
     IREF, IBIAS and the comparator's bias are drawn from VDDA and count in the channel's power. The clamp replica is shared by
@@ -50,7 +50,7 @@ def references(bias_nodes=("ibias",)):
               f"Vclamp_level clamp_level 0 {CLAMP_LEVEL:g}",
               "Xclamp_replica vclamp vclamp clamp_level 0 sky130_fd_pr__nfet_01v8 w=2 l=1"
               " ad=0.58 as=0.58 pd=4.58 ps=4.58",
-              f"Vrst reset_source 0 {VRST:g}",
+              f"Vrst reset_source 0 {reset_level:.6f}",
               "Rrst reset_source vrst 1k"]
     return "\n".join(lines) + "\n"
 

@@ -79,13 +79,6 @@ def bow(volts, current):
     return float((current.max() - current.min()) / current.mean() * 100.0)
 
 
-def trip_offset(rising_trip, falling_trip, reference):
-    """Comparator offset from the trips of a rising and a falling ramp against a held reference."""
-    if not (np.isfinite(rising_trip) and np.isfinite(falling_trip)):
-        raise MeasureError("a trip was not found")
-    return 0.5 * (rising_trip + falling_trip) - reference
-
-
 def ideal_code(column, offset, reset_level, lsb):
     """Code of a column voltage: its position above the integrator's reset level in LSB."""
     if lsb <= 0:

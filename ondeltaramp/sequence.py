@@ -106,9 +106,8 @@ def channel_stimulus(corner, tag, events, column, extra, probes, stop, reset_lev
     corner.folder.mkdir(parents=True, exist_ok=True)
     (corner.folder / f"{tag}_logic.txt").write_text(bench.digital_source(events, names))
     drive = " ".join(f"{time:.9e} {level:.6f}" for time, level in column)
-    references = bench.references().replace(f"Vrst reset_source 0 {bench.VRST:g}",
-                                            f"Vrst reset_source 0 {reset_level:.6f}")
-    deck = [corner.preamble(tag, ["integrator", "channel"]), bench.supplies(), references,
+    deck = [corner.preamble(tag, ["integrator", "channel"]), bench.supplies(),
+            bench.references(reset_level=reset_level),
             f"Astimulus [{' '.join(names)}] stimulus\n"
             f".model stimulus d_source input_file=\"{tag}_logic.txt\"\n",
             bench.logic_bridges(), bench.channel_instance(),
@@ -145,8 +144,8 @@ def trip(corner, direction, mode):
     start = TRANSFER_FIRST if steer else OFFSET_FIRST
     amps = bench.IREF / 4 if mode == "slow" else bench.IREF
     counts = int(round(2 * OFFSET_SPAN / NOMINAL_LSB * bench.IREF / amps))
-    events, stop_clock = row_events(start, up=counts if steer and sign > 0 else 0,
-                                    down=counts if steer and sign < 0 else 0)
+    events, _ = row_events(start, up=counts if steer and sign > 0 else 0,
+                           down=counts if steer and sign < 0 else 0)
     wake = clock_edge(start, 151)
     ramp_start = clock_edge(start, SIGN_CLOCK)
     stop = clock_edge(start, SIGN_CLOCK + counts)
@@ -176,8 +175,9 @@ def offset(corner, direction):
 
     VINT floats on Cint as in a conversion, so the comparator's wake-up kick lands on both inputs. The
     kick depends on the sign of the input difference, so each direction is measured from its own side.
-    Two bench ramps give the comparator's lag (level = trip + rate * lag), and the ramp through the real
-    steering then gives the trip with the INT switch's charge on VINT, which stays there while it is on.
+    Two bench ramps give the lag of the comparator path (level = trip + rate * lag). A third ramp runs
+    through the real steering, as a conversion does, and its level at the flip less rate * lag is the
+    offset used for the ideal codes.
     """
     fast, fast_rate, _ = trip(corner, direction, "fast")
     slow, slow_rate, _ = trip(corner, direction, "slow")

@@ -11,30 +11,66 @@ from ondeltaramp.waveform import WaveformError, read_vcd, read_wrdata
 CASES = Path(__file__).parent / "cases"
 
 
+def vcd_text(events_file):
+    """VCD text, as eprvcd writes it, from a table of (time in ps, wire, value) lines."""
+    rows = [line.split() for line in events_file.read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
+    wires = list(dict.fromkeys(wire for _, wire, _ in rows))
+    codes = {wire: chr(33 + index) for index, wire in enumerate(wires)}
+    lines = ["$date December 23, 2026 $end", "$version ngspice 45 $end", "$timescale 1 ps $end"]
+    lines += [f"$var wire 1 {codes[wire]} {wire} $end" for wire in wires]
+    lines += ["$enddefinitions $end", "$dumpvars"]
+    now = None
+    for time, wire, value in rows:
+        if int(time) == 0:
+            lines.append(f"{value}{codes[wire]}")
+            continue
+        if now is None:
+            lines.append("$end")
+        if time != now:
+            lines.append(f"#{time}")
+            now = time
+        lines.append(f"{value}{codes[wire]}")
+    return "\n".join(lines) + "\n"
+
+
+def write_vcd(tmp_path, text, name="conversions.vcd"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
 # code extraction
 
-def test_codes_from_valid_strobes():
-    events = read_vcd(CASES / "conversions.vcd")
+def test_codes_from_valid_strobes(tmp_path):
+    events = read_vcd(write_vcd(tmp_path, vcd_text(CASES / "conversions.events")))
     reports = measure.conversions(events)
     assert [code for _, code in reports] == [12, 7, 129]
     assert [time for time, _ in reports] == pytest.approx([1e-6, 2e-6, 3e-6])
 
 
-def test_code_bits_are_most_significant_first():
-    events = read_vcd(CASES / "conversions.vcd")
+def test_code_bits_are_most_significant_first(tmp_path):
+    events = read_vcd(write_vcd(tmp_path, vcd_text(CASES / "conversions.events")))
     reversed_bits = list(reversed(measure.CODE_BITS))
     reports = measure.conversions(events, bits=reversed_bits)
     assert [code for _, code in reports] == [48, 224, 129]
 
 
-@pytest.mark.parametrize("name", ["conversions_truncated.vcd", "conversions_garbled.vcd"])
-def test_broken_vcd_fails(name):
+def test_truncated_vcd_fails(tmp_path):
+    text = vcd_text(CASES / "conversions.events")
     with pytest.raises(WaveformError):
-        read_vcd(CASES / name)
+        read_vcd(write_vcd(tmp_path, text[:300]))
 
 
-def test_strobe_that_never_ends_fails():
-    events = read_vcd(CASES / "conversions_cut.vcd")
+def test_garbled_vcd_fails(tmp_path):
+    text = vcd_text(CASES / "conversions.events").replace("#2000000\n", "#2000000\n1?\n")
+    with pytest.raises(WaveformError):
+        read_vcd(write_vcd(tmp_path, text))
+
+
+def test_strobe_that_never_ends_fails(tmp_path):
+    text = "\n".join(vcd_text(CASES / "conversions.events").splitlines()[:-2]) + "\n"
+    events = read_vcd(write_vcd(tmp_path, text))
     with pytest.raises(WaveformError):
         measure.conversions(events)
 
@@ -128,15 +164,7 @@ def test_bow_of_a_known_current():
     assert measure.bow([0.2, 0.4, 0.6], [398e-9, 400e-9, 402e-9]) == pytest.approx(1.0)
 
 
-# offset, ideal codes and code error
-
-def test_offset_is_the_middle_of_both_trips():
-    assert measure.trip_offset(0.2213, 0.2209, 0.2200) == pytest.approx(1.1e-3)
-
-
-def test_offset_sign_follows_the_trip():
-    assert measure.trip_offset(0.219, 0.219, 0.220) == pytest.approx(-1e-3)
-
+# ideal codes and code error
 
 def test_ideal_code_of_a_known_column():
     assert measure.ideal_code(0.2200, 1e-3, 0.181, 2e-3) == pytest.approx(20.0)

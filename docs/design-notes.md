@@ -52,9 +52,11 @@ lines' own small-signal settling (poles near 33 and 58 kHz), which no aid that s
 shorten. The first row therefore starts 70 µs after power-up in the sequence bench. A first kick that was
 too strong held the PMOS gate near 0 V and overshot the currents to 2 µA.
 
-**INT switch charge on VINT.** The INT switch's channel charge raised VINT by about a quarter LSB for as long
-as the switch was on, so up ramps crossed early and down ramps late, and the sequence read one code low. Half-size
-dummies on VINT, driven by the complement, now take that charge back.
+**INT switch charge on VINT.** Up ramps crossed about 0.4 LSB early and down ramps about 0.2 LSB late against
+the measured offsets, and rows 4 and 6 of the sequence read one code low. The INT switch's channel charge
+estimates at about a quarter LSB on VINT while the switch is on, which fits that pattern. Half-size dummies on
+VINT, driven by the complement, were added; afterwards row 4 read right and row 6 still read one low, which
+the lag delay line below then mended.
 
 **Down conversions leave charge.** Each down conversion on the whole channel leaves about 0.15 LSB on VINT and
 each up conversion about 0.04 LSB, against 0.02 LSB in the budget. The steering bench alone shows 0.034 and
