@@ -3,7 +3,9 @@
 // The ports are packed into one input and one output vector, because vlnggen
 // reorders separate ports. The first node of a d_cosim port list is the most
 // significant bit, so the concatenations below read in netlist order.
-module ramp_ctrl_cosim (
+module ramp_ctrl_cosim #(
+    parameter int N_MAX = 512
+) (
     input  logic [4:0]  in_bits,
     output logic [16:0] out_bits
 );
@@ -15,6 +17,6 @@ module ramp_ctrl_cosim (
   assign {clk, rst_n, row_start, frame_start, comp} = in_bits;
   assign out_bits = {sh, cmp_en, src_en, col_en, clamp_en, up, dn, int_rst, code, valid};
 
-  ramp_ctrl control (.*);
+  ramp_ctrl #(.N_MAX(N_MAX)) control (.*);
 
 endmodule
