@@ -1,7 +1,9 @@
 # ondeltaramp build and checks
 
-PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 COSIM := build/cosim/ramp_ctrl_cosim.so
 N_MAX := $(shell sed -n 's/^\.param n_max *= *\([0-9]*\).*/\1/p' cells/window.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
@@ -9,9 +11,23 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RTL := rtl/ramp_ctrl.sv rtl/ramp_ctrl_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim layout test check sequence clean-build clean
+CROSSINGS := ff_hot_low ss_hot_low ff_cold_high ss_passives_low ff_passives_high
 
-all: cosim layout
+.PHONY: all venv cosim layout test check sequence crossings clean-build clean
+
+# The benches call python3, which must be the environment's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+all: venv cosim layout
+
+# Install the Python package with its test and plot extras
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -e ".[test,plot]"
+	touch $@
 
 cosim: $(COSIM)
 
@@ -34,19 +50,36 @@ build/layout/%.gds: layout/%.tcl
 		|| (cat $*.log; exit 1)
 	test -f $@ || (cat build/layout/$*.log; echo "$< wrote no $@"; exit 1)
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q
 
 # pytest, then every sign-off configuration in full
-check: cosim
+check: venv cosim layout
 	$(PYTHON) -m pytest -q
-	set -e; for config in $(CONFIGS); do signoff run $$config; done
+	set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
-sequence: cosim
+sequence: venv cosim
 	signoff sim signoff/channel.toml sequence --corner tt
 
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: venv cosim
+	rm -rf build/crossings && mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  for bench in pixel currents steering noise; do \
+	    echo "$$bench at $$corner"; \
+	    signoff sim crossings/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 \
+	      || echo "$$bench failed at $$corner"; \
+	  done; \
+	  for vcm in 0.2 0.6; do \
+	    echo "comparator at $$corner, $$vcm V"; \
+	    signoff sim crossings/crossings.toml comparator --corner $$corner --at vcm=$$vcm \
+	      > build/crossings/comparator_$$vcm.$$corner.log 2>&1 || echo "comparator failed at $$corner, $$vcm V"; \
+	  done; \
+	done
+	$(PYTHON) -m ondeltaramp.crossings build/crossings
+
 clean-build:
-	rm -rf build/cosim build/layout build/signoff
+	rm -rf build/cosim build/layout build/signoff build/extracted
 
 clean:
 	rm -rf build

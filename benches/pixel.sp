@@ -20,18 +20,7 @@ VSH SH 0 PWL(0 0 {t1} 0 {t1+0.2n} {vddd} {t1+1.5u} {vddd} {t1+1.5u+0.2n} 0
 + {t2} 0 {t2+0.2n} {vddd} {t2+1.5u} {vddd} {t2+1.5u+0.2n} 0)
 VSHB SH_B 0 PWL(0 {vddd} {t1} {vddd} {t1+0.2n} 0 {t1+1.5u} 0 {t1+1.5u+0.2n} {vddd}
 + {t2} {vddd} {t2+0.2n} 0 {t2+1.5u} 0 {t2+1.5u+0.2n} {vddd})
-* CLAMP_EN rises 5 ns after SH opens, so the clamp never conducts into the sample
-VCLAMPWIRED CLAMP_WIRED 0 PWL(0 0 {t1+1.505u} 0 {t1+1.505u+0.2n} {vddd} {t1+4.2u} {vddd} {t1+4.2u+0.2n} 0
-+ {t2+1.505u} 0 {t2+1.505u+0.2n} {vddd} {t2+4.2u} {vddd} {t2+4.2u+0.2n} 0)
-VCLAMPEARLY CLAMP_EARLY 0 PWL(0 0 {t1} 0 {t1+0.2n} {vddd} {t1+4.2u} {vddd} {t1+4.2u+0.2n} 0
-+ {t2} 0 {t2+0.2n} {vddd} {t2+4.2u} {vddd} {t2+4.2u+0.2n} 0)
-
-* Bias the clamp from a replica
-VCLAMPLEVEL CLAMP_LEVEL 0 0.185
-ICLAMPREF VDDA VCLAMP 2u
-XMREPLICA VCLAMP VCLAMP CLAMP_LEVEL VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Read a 0.2 V pixel without clamp
+* Read a 0.2 V pixel
 * Each photocurrent stops before its row is read, because the short integration stands in for a frame
 XPIXP1 VDDPIX PDP1 RST RS1 COLP VSS pixel3t
 XDP1 VSS PDP1 sky130_fd_pr__diode_pw2nd_05v5 area=36 perim=24
@@ -39,40 +28,9 @@ XPIXP2 VDDPIX PDP2 RST RS2 COLP VSS pixel3t
 XDP2 VSS PDP2 sky130_fd_pr__diode_pw2nd_05v5 area=36 perim=24
 IPHP2 PDP2 VSS PWL(0 0 1.2u 0 1.21u {iph} 11.8u {iph} 11.81u 0)
 IBIASP VDDA IBIASP 250n
-XBIASP COLP COL_EN VSS IBIASP VCLAMP VDDA VSS colbias
+XBIASP COLP COL_EN IBIASP VSS colbias
 XSHP COLP SH SH_B VSHP VDDA VSS samplehold
 CCOLP COLP VSS 100f
-
-* Read it with the clamp after the hold
-XPIXW1 VDDPIX PDW1 RST RS1 COLW VSS pixel3t
-XDW1 VSS PDW1 sky130_fd_pr__diode_pw2nd_05v5 area=36 perim=24
-XPIXW2 VDDPIX PDW2 RST RS2 COLW VSS pixel3t
-XDW2 VSS PDW2 sky130_fd_pr__diode_pw2nd_05v5 area=36 perim=24
-IPHW2 PDW2 VSS PWL(0 0 1.2u 0 1.21u {iph} 11.8u {iph} 11.81u 0)
-IBIASW VDDA IBIASW 250n
-XBIASW COLW COL_EN CLAMP_WIRED IBIASW VCLAMP VDDA VSS colbias
-XSHW COLW SH SH_B VSHW VDDA VSS samplehold
-CCOLW COLW VSS 100f
-
-* Read it with the clamp while sampling
-XPIXE1 VDDPIX PDE1 RST RS1 COLE VSS pixel3t
-XDE1 VSS PDE1 sky130_fd_pr__diode_pw2nd_05v5 area=36 perim=24
-XPIXE2 VDDPIX PDE2 RST RS2 COLE VSS pixel3t
-XDE2 VSS PDE2 sky130_fd_pr__diode_pw2nd_05v5 area=36 perim=24
-IPHE2 PDE2 VSS PWL(0 0 1.2u 0 1.21u {iph} 11.8u {iph} 11.81u 0)
-IBIASE VDDA IBIASE 250n
-XBIASE COLE COL_EN CLAMP_EARLY IBIASE VCLAMP VDDA VSS colbias
-XSHE COLE SH SH_B VSHE VDDA VSS samplehold
-CCOLE COLE VSS 100f
-
-* Clamp a saturated pixel
-XPIXS1 VDDPIX PDS1 RST RS1 COLS VSS pixel3t
-XDS1 VSS PDS1 sky130_fd_pr__diode_pw2nd_05v5 area=36 perim=24
-IPHS1 PDS1 VSS PWL(0 0 1.2u 0 1.21u 200n)
-IBIASS VDDA IBIASS 250n
-XBIASS COLS COL_EN CLAMP_WIRED IBIASS VCLAMP VDDA VSS colbias
-XSHS COLS SH SH_B VSHS VDDA VSS samplehold
-CCOLS COLS VSS 100f
 
 * Read a dark pixel after a saturated one
 XPIXD1 VDDPIX PDD1 RST RS1 COLD VSS pixel3t
@@ -81,7 +39,7 @@ IPHD1 PDD1 VSS PWL(0 0 1.2u 0 1.21u 200n)
 XPIXD2 VDDPIX PDD2 RST RS2 COLD VSS pixel3t
 XDD2 VSS PDD2 sky130_fd_pr__diode_pw2nd_05v5 area=36 perim=24
 IBIASD VDDA IBIASD 250n
-XBIASD COLD COL_EN VSS IBIASD VCLAMP VDDA VSS colbias
+XBIASD COLD COL_EN IBIASD VSS colbias
 XSHD COLD SH SH_B VSHD VDDA VSS samplehold
 CCOLD COLD VSS 100f
 
@@ -89,7 +47,7 @@ CCOLD COLD VSS 100f
 XPIXH2 VDDPIX PDH2 VSS RS2 COLH VSS pixel3t
 VPDH PDH2 0 {vpdhigh}
 IBIASH VDDA IBIASH 250n
-XBIASH COLH COL_EN VSS IBIASH VCLAMP VDDA VSS colbias
+XBIASH COLH COL_EN IBIASH VSS colbias
 XSHH COLH SH SH_B VSHH VDDA VSS samplehold
 CCOLH COLH VSS 100f
 
@@ -113,7 +71,7 @@ while pass lt 8
   alterparam vpdhigh = $&vpd_now
   reset
   run
-  linearize v(colp) v(cold) v(cols) v(vshp) v(colh) v(vshh) v(vshw) v(vshe)
+  linearize v(colp) v(cold) v(vshp) v(colh) v(vshh)
   let dark_col = v(cold)[13500]
   let low_vsh = v(vshp)[13600]
   let high_col = v(colh)[13500]
@@ -163,9 +121,6 @@ if settle_up gt settle
 end
 let pedestal_low = 1000 * (v(vshp)[13600] - v(colp)[13500])
 let pedestal_high = 1000 * (v(vshh)[13600] - v(colh)[13500])
-let clamp_error = 1000 * abs(v(vshw)[13600] - v(vshp)[13600])
-let clamp_error_on = 1000 * abs(v(vshe)[13600] - v(vshp)[13600])
-let clamp_col = v(cols)[3610]
 let droop = 1000 * (v(vshp)[21500] - v(vshp)[13600])
 
 * Report, unless the search failed
@@ -177,9 +132,6 @@ echo "dark_v = $&dark_v"
 echo "settle_mv = $&settle"
 echo "pedestal_mv = $&pedestal_low"
 echo "pedestal_mv = $&pedestal_high"
-echo "clamp_error_mv = $&clamp_error"
-echo "clamp_error_on_mv = $&clamp_error_on"
-echo "clamp_col_v = $&clamp_col"
 echo "droop_mv = $&droop"
 .endc
 

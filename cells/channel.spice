@@ -2,8 +2,8 @@
 
 * Logic-level inputs (suffix _L) come from the conversion control on VDDD.
 * COMP_OUT is the buffered comparator output on VDDD. VSH and VINT are brought out for probing.
-.subckt channel COL VSH VINT COMP_OUT IREF IBIAS IBIAS_CMP VCLAMP VRST
-+ SH_L CMP_EN_L SRC_EN_L COL_EN_L CLAMP_EN_L UP_L DN_L INT_RST_L VDDA VDDD VSS
+.subckt channel COL VSH VINT COMP_OUT IREF IBIAS IBIAS_CMP VRST
++ SH_L CMP_EN_L SRC_EN_L COL_EN_L UP_L DN_L INT_RST_L VDDA VDDD VSS
 
 * drive sample and hold
 Xshbuf SH_L VSS VSS VDDD VDDD SH sky130_fd_sc_hd__buf_2
@@ -12,10 +12,9 @@ Xshinv SH_L VSS VSS VDDD VDDD SH_B sky130_fd_sc_hd__inv_2
 * drive enables
 Xcmpbuf CMP_EN_L VSS VSS VDDD VDDD CMP_EN sky130_fd_sc_hd__buf_1
 Xcolbuf COL_EN_L VSS VSS VDDD VDDD COL_EN sky130_fd_sc_hd__buf_1
-Xclampbuf CLAMP_EN_L VSS VSS VDDD VDDD CLAMP_EN sky130_fd_sc_hd__buf_1
 
 * column bias and sample and hold
-Xbias COL COL_EN CLAMP_EN IBIAS VCLAMP VDDA VSS colbias
+Xbias COL COL_EN IBIAS VSS colbias
 Xhold COL SH SH_B VSH VDDA VSS samplehold
 
 * sources and integrator
@@ -41,6 +40,5 @@ Cw_sh SH VSS 10f
 Cw_shb SH_B VSS 10f
 Cw_cmpen CMP_EN VSS 5f
 Cw_colen COL_EN VSS 5f
-Cw_clampen CLAMP_EN VSS 5f
 Cw_comp COMP VSS 3f
 .ends channel

@@ -12,8 +12,6 @@ RESET_RELEASE = 1.5e-6
 IREF = 400e-9
 IBIAS = 250e-9
 IBIAS_CMP = 1e-6
-CLAMP_LEVEL = 0.185
-CLAMP_CURRENT = 2e-6
 VRST = 0.18
 
 # Photodiode: the kit's diode, 6 x 6 um in a 10 um pixel (instance units are um)
@@ -23,7 +21,11 @@ PD_PERIM = 24
 # Column line of 30 rows beyond the six pixels of the bench (wire and junctions, estimate)
 COLUMN_LOAD = 100e-15
 
-LOGIC_OUTPUTS = ["sh", "cmp_en", "src_en", "col_en", "clamp_en", "up", "dn", "int_rst"]
+# Largest time step of the channel transients. ngspice otherwise steps at the 1 ns print interval
+# through the powered-down part of every row; 10 ns moved the steering bench's charge by 0.0003 LSB.
+MAX_STEP = 10e-9
+
+LOGIC_OUTPUTS = ["sh", "cmp_en", "src_en", "col_en", "up", "dn", "int_rst"]
 CODE_BITS = [f"c{bit}" for bit in range(7, -1, -1)]
 
 
@@ -36,30 +38,29 @@ def supplies():
 
 
 def references(bias_nodes=("ibias",), reset_level=VRST):
-    """The array's references: bias currents, clamp replica and integrator reset level.
+    """The array's references: bias currents and the integrator's reset level.
 
-    IREF, IBIAS and the comparator's bias are drawn from VDDA and count in the channel's power. The clamp replica is shared by
-    the array's columns, so it runs from a supply of its own.
+    IREF, IBIAS and the comparator's bias are drawn from VDDA and count in the channel's power.
     """
     rise = f"{SUPPLY_RISE:g}"
     lines = [f"Iref vdda iref pwl(0 0 {rise} {IREF:g})"]
     lines += [f"I{node} vdda {node} pwl(0 0 {rise} {IBIAS:g})" for node in bias_nodes]
     lines += [f"Icmp vdda ibias_cmp pwl(0 0 {rise} {IBIAS_CMP:g})"]
-    lines += [f"Vshared shared 0 pwl(0 0 {rise} {{vdd}})",
-              f"Iclamp shared vclamp pwl(0 0 {rise} {CLAMP_CURRENT:g})",
-              f"Vclamp_level clamp_level 0 {CLAMP_LEVEL:g}",
-              "Xclamp_replica vclamp vclamp clamp_level 0 sky130_fd_pr__nfet_01v8 w=2 l=1"
-              " ad=0.58 as=0.58 pd=4.58 ps=4.58",
-              f"Vrst reset_source 0 {reset_level:.6f}",
+    lines += [f"Vrst reset_source 0 {reset_level:.6f}",
               "Rrst reset_source vrst 1k"]
     return "\n".join(lines) + "\n"
 
 
 def channel_instance():
-    return ("Xchannel col vsh vint comp_out iref ibias ibias_cmp vclamp vrst "
+    return ("Xchannel col vsh vint comp_out iref ibias ibias_cmp vrst "
             + " ".join(f"{name}_l" for name in LOGIC_OUTPUTS)
             + " vdda vddd 0 channel\n"
             f"Ccolumn col 0 {COLUMN_LOAD:g}\n")
+
+
+def transient(stop):
+    """The transient command of a channel run."""
+    return f"tran 1n {stop:.9e} 0 {MAX_STEP:g}"
 
 
 def clock():

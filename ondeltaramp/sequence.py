@@ -1,20 +1,28 @@
-"""Six-sample sequence of the whole channel on transistors."""
+"""Row sequences of the whole channel on transistors."""
 
+import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from . import bench, measure, spice
 from .waveform import read_vcd, read_wrdata
 
-# Sample positions above the integrator's reset level, in LSB: +16, -16, 0, +1 and -1 steps
-POSITIONS = [20, 36, 20, 20, 21, 20]
 FIRST_ROW = 70e-6
 RESET_LEAD = 6e-6
 RESET_WIDTH = 1e-6
 TARGET_TOLERANCE = 0.1
 SEARCH_TOLERANCE = 0.03
 LOGIC_DELAY = 0.4e-9
+COSIM_DELAY = 0.3e-9
+BRIDGE_DELAY = 50e-12
+SYNC_STAGES = 2
+CODE_CORRECTION = 3
+DARK = "dark"
+
+# The pixel transfer needs no settled current sources, so it reads its row soon after power-up
+TRANSFER_ROW_START = 10e-6
 
 # Integrator transfer: ramp lengths, each from a reset, with the column at the ramp's end
 TRANSFER_COUNTS = [20, 60, 100]
@@ -28,6 +36,7 @@ OFFSET_SPAN = 8 * NOMINAL_LSB
 OFFSET_FIRST = 5e-6
 
 SIGN_CLOCK = 162
+STEERING_GATE = {"up": "xchannel.xintegrator.up_int", "down": "xchannel.xintegrator.dn_int"}
 
 
 def row_start(row):
@@ -66,15 +75,14 @@ def logic_pwl(name, start, windows):
 
 
 def pixel_transfer(corner, photocurrents, tag):
-    """Column voltage at the hold of row 1 for each photocurrent, each pixel on a column of its own."""
-    start = row_start(0)
+    """Column voltage at the hold of a row for each photocurrent, each pixel on a column of its own."""
+    start = TRANSFER_ROW_START
     reset_start, reset_stop, select_start, select_stop = pixel_timing(start)
     columns = range(len(photocurrents))
     deck = [corner.preamble(f"pixel transfer {tag}"), bench.supplies(),
             bench.references([f"ibias{column}" for column in columns]),
             logic_pwl("sh_l", start, [(0, bench.HOLD_CLOCK)]),
-            logic_pwl("col_en_l", start, [(0, None)]),
-            logic_pwl("clamp_en_l", start, [(bench.HOLD_CLOCK + 1, None)])]
+            logic_pwl("col_en_l", start, [(0, None)])]
     probes = []
     for column, current in zip(columns, photocurrents):
         text = bench.pixel(column, reset_start, reset_stop, select_start, select_stop, current)
@@ -82,8 +90,7 @@ def pixel_transfer(corner, photocurrents, tag):
         deck.append(f"Xshbuf{column} sh_l 0 0 vddd vddd sh{column} sky130_fd_sc_hd__buf_2\n"
                     f"Xshinv{column} sh_l 0 0 vddd vddd shb{column} sky130_fd_sc_hd__inv_2\n"
                     f"Xcolbuf{column} col_en_l 0 0 vddd vddd colen{column} sky130_fd_sc_hd__buf_1\n"
-                    f"Xclampbuf{column} clamp_en_l 0 0 vddd vddd clampen{column} sky130_fd_sc_hd__buf_1\n"
-                    f"Xbias{column} col{column} colen{column} clampen{column} ibias{column} vclamp vdda 0 colbias\n"
+                    f"Xbias{column} col{column} colen{column} ibias{column} 0 colbias\n"
                     f"Xhold{column} col{column} sh{column} shb{column} vsh{column} vdda 0 samplehold\n"
                     f"Ccolumn{column} col{column} 0 {bench.COLUMN_LOAD:g}\n")
 
@@ -93,7 +100,7 @@ def pixel_transfer(corner, photocurrents, tag):
         probes.append(f"v(col{column})")
 
     stop = hold_time(start) + 100e-9
-    deck.append(f".save {' '.join(probes)}\n.control\ntran 1n {stop:.9e}\n"
+    deck.append(f".save {' '.join(probes)}\n.control\n{bench.transient(stop)}\n"
                 f"wrdata transfer_{tag}.txt {' '.join(probes)}\n.endc\n.end\n")
     spice.run("".join(deck), f"transfer_{tag}", corner.folder)
     waves = read_wrdata(corner.folder / f"transfer_{tag}.txt", probes)
@@ -112,7 +119,7 @@ def channel_stimulus(corner, tag, events, column, extra, probes, stop, reset_lev
             f".model stimulus d_source input_file=\"{tag}_logic.txt\"\n",
             bench.logic_bridges(), bench.channel_instance(),
             f"Vcolumn column_source 0 pwl({drive})\nRcolumn column_source col 20k\n", extra,
-            f".save {' '.join(probes)}\n.control\ntran 1n {stop:.9e}\n"
+            f".save {' '.join(probes)}\n.control\n{bench.transient(stop)}\n"
             f"wrdata {tag}.txt {' '.join(probes)}\n.endc\n.end\n"]
     spice.run("".join(deck), tag, corner.folder)
     return read_wrdata(corner.folder / f"{tag}.txt", [probe[2:-1] for probe in probes])
@@ -137,7 +144,8 @@ def trip(corner, direction, mode):
 
     The ramp comes from a bench current ("fast" at the conversion's rate, "slow" at a quarter of it) or
     from the channel's own source through the steering ("steer"). Returns VINT at the flip less the held
-    column, in VINT's comparator-off frame (the wake-up kick taken out), the ramp's rate and the kick.
+    column, in VINT's comparator-off frame (the wake-up kick taken out), the ramp's rate, the kick, and
+    the delay from the sign clock's edge to the ramp's origin.
     """
     sign = 1 if direction == "up" else -1
     steer = mode == "steer"
@@ -155,10 +163,12 @@ def trip(corner, direction, mode):
         points = [(0, 0), (ramp_start, 0), (ramp_start + 0.1e-9, sign * amps), (stop, sign * amps)]
         extra = "Iramp 0 vint pwl(" + " ".join(f"{time:.9e} {level:.6e}" for time, level in points) + ")\n"
     tag = f"offset_{direction}_{mode}"
+    gate = STEERING_GATE[direction]
     waves = channel_stimulus(corner, tag, events, [(0.0, OFFSET_LEVEL)], extra,
-                             ["v(col)", "v(vint)", "v(comp_out)"], stop,
+                             ["v(col)", "v(vint)", "v(comp_out)", f"v({gate})"], stop,
                              reset_level=OFFSET_LEVEL - sign * OFFSET_SPAN)
-    kick = waves.at("vint", ramp_start - 2e-9) - waves.at("vint", wake - 5e-9)
+    before = waves.at("vint", ramp_start - 2e-9)
+    kick = before - waves.at("vint", wake - 5e-9)
     during = (waves.time > ramp_start) & (waves.time < stop - 25e-9)
     flips = measure.crossings(waves.time[during], waves["comp_out"][during], 0.5 * corner.vddd,
                               rising=(direction == "down"))
@@ -166,24 +176,46 @@ def trip(corner, direction, mode):
         raise measure.MeasureError(f"{tag} gave {flips.size} flips")
     level = waves.at("vint", flips[0])
     rate = (level - waves.at("vint", flips[0] - 20e-9)) / 20e-9
+
+    # Time the ramp from the INT switch's gate, not from VINT, whose step at steer-on belongs to the LSB
+    closing = measure.crossings(waves.time, waves[gate], 0.5 * corner.vddd, rising=True)
+    closing = closing[closing > ramp_start]
+    if steer and closing.size == 0:
+        raise measure.MeasureError(f"{tag}: the INT switch never closed")
+    origin = closing[0] - (ramp_start - LOGIC_DELAY) if steer else float("nan")
     column = waves.at("col", column_time(start))
-    return level - kick - column, rate, kick
+    return level - kick - column, rate, kick, origin
 
 
 def offset(corner, direction):
-    """Offset of the channel for one ramp direction, referred to the held column, and the lag.
+    """Offset, lag and rounding phase of the channel for one ramp direction.
 
     VINT floats on Cint as in a conversion, so the comparator's wake-up kick lands on both inputs. The
     kick depends on the sign of the input difference, so each direction is measured from its own side.
     Two bench ramps give the lag of the comparator path (level = trip + rate * lag). A third ramp runs
     through the real steering, as a conversion does, and its level at the flip less rate * lag is the
     offset used for the ideal codes.
+
+    The phase is where a crossing on an integer LSB lands within the clock period at the
+    synchroniser's first flop: the delay from the sign clock's edge to the ramp's origin (with the
+    logic's own output delay), plus the lag, plus the input bridge. A sample on an integer LSB lies
+    half-way between two codes' thresholds when the phase is half a period.
     """
-    fast, fast_rate, _ = trip(corner, direction, "fast")
-    slow, slow_rate, _ = trip(corner, direction, "slow")
+    fast, fast_rate, _, _ = trip(corner, direction, "fast")
+    slow, slow_rate, _, _ = trip(corner, direction, "slow")
     lag = (fast - slow) / (fast_rate - slow_rate)
-    steered, steered_rate, kick = trip(corner, direction, "steer")
-    return steered - steered_rate * lag, lag, kick
+    steered, steered_rate, kick, origin = trip(corner, direction, "steer")
+    delay = origin - LOGIC_DELAY + COSIM_DELAY + lag + BRIDGE_DELAY
+    return steered - steered_rate * lag, lag, kick, delay / bench.CLOCK
+
+
+def code_correction(periods):
+    """Counts between a crossing on an integer LSB and the stop, for a delay in clock periods.
+
+    The flip reaches the first synchroniser flop at the first edge after the delay, and the ramp stops
+    at the edge that sees it through the synchroniser.
+    """
+    return SYNC_STAGES + int(np.ceil(periods))
 
 
 def integrator_transfer(corner):
@@ -237,7 +269,10 @@ def find_photocurrents(corner, targets):
 
 
 def main_run(corner, photocurrents, tag="sequence"):
-    """Rows of the whole channel with its logic, from the supplies' power-up, one a pixel."""
+    """Rows of the whole channel with its logic, from the supplies' power-up, one a pixel.
+
+    The first row is the frame's first row. A photocurrent of None leaves its pixel dark.
+    """
     names = ["rst_n", "row_start", "frame_start"]
     events = [(0.0, {}), (bench.RESET_RELEASE, {"rst_n": 1})]
     for row in range(len(photocurrents)):
@@ -251,70 +286,123 @@ def main_run(corner, photocurrents, tag="sequence"):
             bench.supplies(), bench.references(), bench.clock(), bench.control(corner.root),
             bench.logic_bridges(), bench.channel_instance()]
     for row, current in enumerate(photocurrents):
-        deck.append(bench.pixel(row, *pixel_timing(row_start(row)), current))
+        deck.append(bench.pixel(row, *pixel_timing(row_start(row)), current or 0.0))
     stop = row_start(len(photocurrents)) + 100e-9
     wires = " ".join(["clk"] + bench.LOGIC_OUTPUTS + bench.CODE_BITS + ["valid", "comp"])
-    deck.append(".save v(col) v(vsh) v(vint) v(vdda) v(vddpix) i(vdda) i(vddpix) "
-                + " ".join(f"v({name}_l)" for name in bench.LOGIC_OUTPUTS) + "\n"
+    analog = ["v(col)", "v(vsh)", "v(vint)", "v(vdda)", "v(vddpix)", "i(vdda)", "i(vddpix)", "v(comp_out)"] + \
+             [f"v({name}_l)" for name in bench.LOGIC_OUTPUTS]
+    deck.append(f".save {' '.join(analog)}\n"
                 ".control\n"
-                f"tran 1n {stop:.9e}\n"
-                f"wrdata {tag}.txt v(col) v(vsh) v(vint) v(vdda) v(vddpix) i(vdda) i(vddpix) "
-                + " ".join(f"v({name}_l)" for name in bench.LOGIC_OUTPUTS) + "\n"
+                f"{bench.transient(stop)}\n"
+                f"wrdata {tag}.txt {' '.join(analog)}\n"
                 f"eprvcd {wires} > {tag}.vcd\n"
                 ".endc\n.end\n")
-    spice.run("".join(deck), tag, corner.folder, timeout=2400)
-    columns = ["col", "vsh", "vint", "vdda", "vddpix", "idda", "iddpix"] + \
+    spice.run("".join(deck), tag, corner.folder, timeout=3600)
+    columns = ["col", "vsh", "vint", "vdda", "vddpix", "idda", "iddpix", "comp_out"] + \
               [f"{name}_l" for name in bench.LOGIC_OUTPUTS]
     return read_wrdata(corner.folder / f"{tag}.txt", columns), read_vcd(corner.folder / f"{tag}.vcd")
 
 
 def ramp_direction(events, row):
-    """The direction the logic ramped in a row: "up" or "down"."""
+    """The direction the logic ramped in a row: "up", "down", or None where it did not steer."""
     start, end = row_start(row), row_start(row) + bench.ROW
     ups = [time for time in events.edges("up") if start <= time < end]
     downs = [time for time in events.edges("dn") if start <= time < end]
-    if len(ups) + len(downs) != 1:
+    if len(ups) + len(downs) > 1:
         raise measure.MeasureError(f"row {row + 1} ramped {len(ups)} times up and {len(downs)} times down")
+    if not ups and not downs:
+        return None
     return "up" if ups else "down"
 
 
-def main():
-    corner = spice.Corner.from_environment()
-    print(f"sequence at {corner.name}", file=sys.stderr, flush=True)
+def read_case(path):
+    """Sample positions of a sequence case: LSB above the reset level, or "dark" for an unlit pixel."""
+    positions = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        if text == DARK:
+            positions.append(DARK)
+            continue
+        try:
+            positions.append(float(text))
+        except ValueError as error:
+            raise measure.MeasureError(f"{path}:{number}: unparsed position {text!r}") from error
+    if not positions:
+        raise measure.MeasureError(f"{path} holds no positions")
+    return positions
 
-    # Measure LSB, reset level and offset at this corner
+
+def drift(codes, directions, volts, reset_level, lsb):
+    """Charge left per conversion against the counter, in LSB a conversion.
+
+    After each conversion the counter's state is the code plus the correction in the ramp's direction,
+    and VINT should sit on that state's grid position. The slope of VINT's distance from it over the
+    conversions since the reset is the uncounted charge per conversion.
+    """
+    states = np.array([code + (CODE_CORRECTION if direction == "up" else -CODE_CORRECTION)
+                       for code, direction in zip(codes, directions)], dtype=float)
+    error = (np.asarray(volts, dtype=float) - reset_level) / lsb - states
+    if error.size < 2:
+        raise measure.MeasureError("a drift needs two or more conversions")
+    slope, _ = measure.linear_fit(np.arange(error.size), error)
+    return slope, error
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Convert a sequence of pixels on the whole channel.")
+    parser.add_argument("case", type=Path, help="file of sample positions, one a row")
+    args = parser.parse_args(argv)
+    positions = read_case(args.case)
+    corner = spice.Corner.from_environment()
+    print(f"{len(positions)} rows of {args.case.name} at {corner.name}", file=sys.stderr, flush=True)
+
+    # Measure LSB, reset level, offset and rounding phase at this corner
+    print("measuring the integrator transfer", file=sys.stderr, flush=True)
     lsb, reset_level, residual = integrator_transfer(corner)
     print(f"lsb_mv = {lsb * 1e3:.5f}")
     print(f"transfer_residual_lsb = {residual:.4f}")
     print(f"reset_level_v = {reset_level:.6f}")
     offsets = {}
     for direction in ("up", "down"):
-        offsets[direction], lag, kick = offset(corner, direction)
+        print(f"measuring the offset and lag of {direction} ramps", file=sys.stderr, flush=True)
+        offsets[direction], lag, kick, periods = offset(corner, direction)
+        phase = periods - np.floor(periods)
         print(f"offset_{direction}_mv = {offsets[direction] * 1e3:.4f}")
         print(f"lag_{direction}_ns = {lag * 1e9:.3f}")
         print(f"wake_kick_{direction}_mv = {kick * 1e3:.4f}")
+        print(f"phase_{direction} = {phase:.3f}")
+        print(f"phase_margin_{direction} = {0.5 - abs(phase - 0.5):.3f}")
+        if code_correction(periods) != CODE_CORRECTION:
+            print(f"{direction} ramps need a code correction of {code_correction(periods)}, "
+                  f"the logic applies {CODE_CORRECTION}", file=sys.stderr)
+            return 1
     channel_offset = 0.5 * (offsets["up"] + offsets["down"])
 
     # Set the pixels on integer positions
-    targets = [reset_level - channel_offset + position * lsb for position in POSITIONS]
-    dark, currents = find_photocurrents(corner, targets)
+    print("searching the photocurrents", file=sys.stderr, flush=True)
+    targets = {position: reset_level - channel_offset + position * lsb
+               for position in positions if position != DARK}
+    dark, currents = find_photocurrents(corner, list(targets.values()))
     print(f"dark_v = {dark:.4f}")
     if currents is None:
         print(f"a target lies above the pixel's dark level ({dark:.4f} V)", file=sys.stderr)
         return 1
-    photocurrents = [currents[target] for target in targets]
+    photocurrents = [None if position == DARK else currents[targets[position]] for position in positions]
 
-    # Run the sequence
+    # Run the rows
+    print(f"converting {len(positions)} rows", file=sys.stderr, flush=True)
     waves, events = main_run(corner, photocurrents)
     reports = measure.conversions(events)
     codes = []
-    for row in range(len(POSITIONS)):
+    for row in range(len(positions)):
         start, end = row_start(row), row_start(row) + bench.ROW
         found = [code for time, code in reports if start <= time < end]
         codes.append(found[0] if len(found) == 1 else None)
-    columns = waves.at("col", np.array([column_time(row_start(row)) for row in range(len(POSITIONS))]))
-    directions = [ramp_direction(events, row) for row in range(len(POSITIONS))]
-    ideal = np.array([measure.ideal_code(column, offsets[direction], reset_level, lsb)
+    columns = waves.at("col", np.array([column_time(row_start(row)) for row in range(len(positions))]))
+    directions = [ramp_direction(events, row) for row in range(len(positions))]
+    ideal = np.array([np.clip(measure.ideal_code(column, offsets[direction or "up"], reset_level, lsb), 0, 255)
                       for column, direction in zip(columns, directions)])
 
     for row, (code, target) in enumerate(zip(codes, ideal)):
@@ -322,12 +410,22 @@ def main():
         print(f"ideal_{row + 1} = {target:.3f}")
     power = measure.average_power(waves.time, [(waves["vdda"], -waves["idda"]),
                                                (waves["vddpix"], -waves["iddpix"])],
-                                  row_start(0), row_start(len(POSITIONS)))
+                                  row_start(0), row_start(len(positions)))
     print(f"power_uw = {power * 1e6:.4f}")
 
+    # Follow the charge left per conversion over the rows of the frame's first reset window
+    resets = [row for row in range(1, len(positions))
+              if waves.at("int_rst_l", row_start(row) + 1e-6) > 0.5 * corner.vddd]
+    window = range(resets[0] if resets else len(positions))
+    if len(window) >= 2 and all(directions[row] and codes[row] not in (None, 0, 255) for row in window):
+        settled = np.array([row_start(row + 1) - 200e-9 for row in window])
+        slope, _ = drift([codes[row] for row in window], [directions[row] for row in window],
+                         waves.at("vint", settled), reset_level, lsb)
+        print(f"drift_lsb_per_conversion = {slope:.5f}")
+
     placed = measure.ideal_code(columns, channel_offset, reset_level, lsb)
-    misses = [row + 1 for row, position in enumerate(placed)
-              if abs(position - POSITIONS[row]) > TARGET_TOLERANCE]
+    misses = [row + 1 for row, position in enumerate(positions)
+              if position != DARK and abs(placed[row] - position) > TARGET_TOLERANCE]
     if misses:
         print(f"rows {misses} are off their integer positions by more than {TARGET_TOLERANCE} LSB",
               file=sys.stderr)

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+PROGRESS = "logic: "
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -64,15 +65,25 @@ def run(deck_text, name, folder, timeout=3600):
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
     print(f"running {name} in {folder}", file=sys.stderr, flush=True)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name} timed out after {timeout} s") from error
-    log.write_text(result.stdout + result.stderr)
-    output = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise SimulationError(f"{name} exited with {result.returncode}; see {log}")
+
+    # Pass on the logic's progress lines while the run goes on
+    # Line buffering lets them through as they come rather than at the end.
+    lines = []
+    with subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        try:
+            for line in process.stdout:
+                lines.append(line)
+                if line.startswith(PROGRESS):
+                    print(f"  {name}: {line[len(PROGRESS):].strip()}", file=sys.stderr, flush=True)
+            process.wait(timeout=timeout)
+        except subprocess.TimeoutExpired as error:
+            process.kill()
+            raise SimulationError(f"{name} timed out after {timeout} s") from error
+    output = "".join(lines)
+    log.write_text(output)
+    if process.returncode != 0:
+        raise SimulationError(f"{name} exited with {process.returncode}; see {log}")
     for line in output.splitlines():
         lowered = line.strip().lower()
         if lowered.startswith("error") or "fatal" in lowered or "simulation interrupted" in lowered \

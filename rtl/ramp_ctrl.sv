@@ -1,7 +1,11 @@
 // Difference ramp conversion control
 
 module ramp_ctrl #(
-    parameter int K = 3,
+    // The code is the counter's state less K in the ramp's direction. A flip reaches the first
+    // synchroniser flop LAG_CLOCKS edges after the crossing of an integer LSB, and the ramp stops at
+    // the edge that sees it through the synchroniser.
+    parameter int SYNC_STAGES = 2,
+    parameter int LAG_CLOCKS = 1,
     parameter int N_MAX = 512,
     parameter int T_RST_OPEN = 148,
     parameter int T_HOLD = 150,
@@ -17,7 +21,6 @@ module ramp_ctrl #(
     output logic       cmp_en,
     output logic       src_en,
     output logic       col_en,
-    output logic       clamp_en,
     output logic       up,
     output logic       dn,
     output logic       int_rst,
@@ -34,6 +37,8 @@ module ramp_ctrl #(
     POWER_DOWN
   } phase_t;
 
+  localparam int K = SYNC_STAGES + LAG_CLOCKS;
+
   phase_t       phase;
   logic [9:0]   clock_count;
   logic [7:0]   state;
@@ -42,7 +47,7 @@ module ramp_ctrl #(
   logic         direction_up;
   logic         reset_pending;
   logic         reset_row;
-  logic [1:0]   comp_sync;
+  logic [SYNC_STAGES-1:0] comp_sync;
   logic         comp_seen;
   logic         flipped;
   logic         at_limit;
@@ -50,10 +55,10 @@ module ramp_ctrl #(
 
   // Synchronise comparator
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) comp_sync <= 2'b00;
-    else comp_sync <= {comp_sync[0], comp};
+    if (!rst_n) comp_sync <= '0;
+    else comp_sync <= {comp_sync[SYNC_STAGES-2:0], comp};
   end
-  assign comp_seen = comp_sync[1];
+  assign comp_seen = comp_sync[SYNC_STAGES-1];
 
   // Stop conditions of the ramp
   assign flipped = direction_up ? !comp_seen : comp_seen;
@@ -75,7 +80,6 @@ module ramp_ctrl #(
       cmp_en <= 1'b0;
       src_en <= 1'b0;
       col_en <= 1'b0;
-      clamp_en <= 1'b0;
       up <= 1'b0;
       dn <= 1'b0;
       int_rst <= 1'b0;
@@ -96,7 +100,6 @@ module ramp_ctrl #(
         sh <= 1'b1;
         cmp_en <= 1'b0;
         src_en <= 1'b1;
-        clamp_en <= 1'b0;
         up <= 1'b0;
         dn <= 1'b0;
       end else if (phase != IDLE) begin
@@ -112,9 +115,7 @@ module ramp_ctrl #(
               end
             end
             if (clock_count == 10'(T_HOLD)) sh <= 1'b0;
-            // Clamp only after the hold, so that it never shares the sink with a sampled pixel
             if (clock_count == 10'(T_WAKE)) begin
-              clamp_en <= 1'b1;
               cmp_en <= 1'b1;
               phase <= SETTLE;
             end
@@ -165,7 +166,6 @@ module ramp_ctrl #(
             cmp_en <= 1'b0;
             src_en <= 1'b0;
             col_en <= 1'b0;
-            clamp_en <= 1'b0;
             phase <= IDLE;
           end
 
