@@ -22,18 +22,14 @@ Xsources IREF IUP IDN VDDA VSS isrc
 Xintegrator IUP IDN UP_L DN_L SRC_EN_L INT_RST_L VINT COL VRST VDDA VDDD VSS integrator
 
 * comparator, output buffer and lag delay
-* The delay line of kit clock delay buffers brings the lag from the ramp's crossing to the
-* synchroniser's first flop to about half a clock period at tt, so that a sample on an integer LSB sits
-* half-way between two codes' thresholds.
+* A poly resistor into a MIM cap delays the flip by about 1.3 ns, so that the lag from the ramp's
+* crossing to the synchroniser's first flop sits near half a clock period. Passives hold the delay
+* within about 20 % over the corners, where a chain of gates moved it by a factor of two.
 Xcomparator VSH VINT CMP_EN COMP IBIAS_CMP VDDA VSS comparator
-Xcompbuf COMP VSS VSS VDDD VDDD COMP_D0 sky130_fd_sc_hd__buf_1
-Xlag1 COMP_D0 VSS VSS VDDD VDDD COMP_D1 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xlag2 COMP_D1 VSS VSS VDDD VDDD COMP_D2 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xlag3 COMP_D2 VSS VSS VDDD VDDD COMP_D3 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xlag4 COMP_D3 VSS VSS VDDD VDDD COMP_D4 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xlag5 COMP_D4 VSS VSS VDDD VDDD COMP_D5 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xlag6 COMP_D5 VSS VSS VDDD VDDD COMP_D6 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xlag7 COMP_D6 VSS VSS VDDD VDDD COMP_OUT sky130_fd_sc_hd__clkdlybuf4s50_1
+Xcompbuf COMP VSS VSS VDDD VDDD COMP_D sky130_fd_sc_hd__buf_1
+XRlag COMP_D COMP_RC VSS sky130_fd_pr__res_high_po_0p35 l=24 ; 24/0.35: about 77 kohm
+XClag COMP_RC VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 3 x 3: about 20 fF with the buffer's input
+Xlagbuf COMP_RC VSS VSS VDDD VDDD COMP_OUT sky130_fd_sc_hd__buf_1
 
 * wire load estimates
 Cw_sh SH VSS 10f

@@ -353,6 +353,8 @@ def drift(codes, directions, volts, reset_level, lsb):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Convert a sequence of pixels on the whole channel.")
     parser.add_argument("case", type=Path, help="file of sample positions, one a row")
+    parser.add_argument("--calibrate-only", action="store_true",
+                        help="stop after the LSB, offsets and rounding phases")
     args = parser.parse_args(argv)
     positions = read_case(args.case)
     corner = spice.Corner.from_environment()
@@ -379,6 +381,8 @@ def main(argv=None):
                   f"the logic applies {CODE_CORRECTION}", file=sys.stderr)
             return 1
     channel_offset = 0.5 * (offsets["up"] + offsets["down"])
+    if args.calibrate_only:
+        return 0
 
     # Set the pixels on integer positions
     print("searching the photocurrents", file=sys.stderr, flush=True)

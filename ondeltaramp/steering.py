@@ -25,11 +25,8 @@ def uncounted(counts, changes):
     return lsb, charge / lsb
 
 
-def main():
-    corner = spice.Corner.from_environment()
-    print(f"steering at {corner.name}", file=sys.stderr, flush=True)
-
-    # Build the rows: the column sits where the sample of each conversion would be
+def conversions(corner, comparator):
+    """Charge left per conversion in each direction, with the comparator woken as in a row or left off."""
     events = [(0.0, {})]
     column = [(0.0, bench.VRST)]
     position = 0
@@ -40,16 +37,22 @@ def main():
         sign = 1 if direction == "up" else -1
         ramp, stop = row_events(start, up=counts if sign > 0 else 0, down=counts if sign < 0 else 0,
                                 reset=row == 0)
+        if not comparator:
+            ramp = [(time, {name: level for name, level in changes.items() if name != "cmp_en"})
+                    for time, changes in ramp]
         events += ramp
         position += sign * counts
+
+        # Hold the column where the sample of this conversion would be
         level = bench.VRST + (position - sign * (CODE_CORRECTION - 0.5)) * NOMINAL_LSB
         column += [(start - 10e-9, column[-1][1]), (start, level)]
         before.append(clock_edge(start, 150) - 20e-9)
         after.append(clock_edge(start, stop + 20))
     finish = TRANSFER_FIRST + len(plan) * TRANSFER_ROW
 
-    # Run and take VINT before the wake-up and after the power-down of each conversion
-    waves = channel_stimulus(corner, "steering", events, column, "", ["v(vint)", "v(col)"], finish)
+    # Take VINT before the wake-up and after the power-down of each conversion
+    tag = "steering" if comparator else "steering_quiet"
+    waves = channel_stimulus(corner, tag, events, column, "", ["v(vint)", "v(col)"], finish)
     changes = waves.at("vint", np.array(after[1:])) - waves.at("vint", np.array(before[1:]))
     results = {}
     for direction in ("up", "down"):
@@ -57,8 +60,20 @@ def main():
         sign = 1 if direction == "up" else -1
         counts = [sign * CONVERSIONS[index][1] for index in rows]
         results[direction] = uncounted(counts, changes[rows])
+    return results
+
+
+def main():
+    corner = spice.Corner.from_environment()
+    print(f"steering at {corner.name}", file=sys.stderr, flush=True)
+
+    # Convert as the channel does, then again with the comparator left off to part its kick out
+    results = conversions(corner, comparator=True)
+    quiet = conversions(corner, comparator=False)
+    for direction in ("up", "down"):
         print(f"lsb_{direction}_mv = {results[direction][0] * 1e3:.5f}")
         print(f"uncounted_{direction}_lsb = {results[direction][1]:.5f}")
+        print(f"uncounted_{direction}_quiet_lsb = {quiet[direction][1]:.5f}")
     worst = max(abs(results["up"][1]), abs(results["down"][1]))
     print(f"uncounted_lsb = {worst:.5f}")
     return 0

@@ -13,17 +13,17 @@ The clock is 100 MHz.
   VDDPIX
   PD --[pixel3t]-- COL --+--[samplehold]-- VSH (Csh 2 pF) ---------+ in+  +------------+
        RST RS            |                                         |      | comparator |-- COMP --> kit buffer --> ramp_ctrl
-                    [colbias + clamp]                              | in-  | preamp and |            (d_cosim, Verilator)
+                    [colbias]                                      | in-  | preamp and |            (d_cosim, Verilator)
                          |  dump                                   +------| gain stage |
   IREF -->[isrc]-- IUP --+--[switches]--+-- VINT (Cint 2 pF) -------------+------------+
                 -- IDN ----------------|    reset to VRST
-  ramp_ctrl outputs --> kit buffers on VDDD --> sh, cmp_en, src_en, col_en, clamp_en, up, dn, int_rst
+  ramp_ctrl outputs --> kit buffers on VDDD --> sh, cmp_en, src_en, col_en, up, dn, int_rst
 ```
 
 | cell | file | role |
 |---|---|---|
 | pixel3t | cells/pixel3t.spice | 3T pixel on nfet_01v8_lvt (array cell, used by the testbenches) |
-| colbias | cells/colbias.spice | 2 µA column sink and the column clamp |
+| colbias | cells/colbias.spice | 2 µA column sink with enable |
 | samplehold | cells/samplehold.spice | CMOS switch with dummies, Csh = 2 pF on cap_mim_m3_1 |
 | isrc | cells/isrc.spice | cascode PMOS up source and low-voltage cascode NMOS down mirror |
 | switches | cells/switches.spice | break-before-make steering and the integrator reset T-switch |
@@ -46,11 +46,11 @@ reaches the counter through the comparator, a kit buffer and a two-flop synchron
 | 0 | column bias on, sources from their idle rail into the column, Csh tracks the column; on a reset row INT_RST closes |
 | 148 | INT_RST opens |
 | 150 | SH opens (hold) |
-| 151 | clamp and comparator on |
+| 151 | comparator on |
 | 162 | sign taken from the synchronised comparator output; ramp starts: one source steered onto Cint, one count a clock, at least K counts |
 | stop | steering back to the column, at the synchronised flip or at code 0 or 255 |
 | stop + 1 | code and VALID out |
-| stop + 2 | sources to their idle rail, comparator, clamp and column bias off |
+| stop + 2 | sources to their idle rail, comparator and column bias off |
 
 A reset row converts from VRST. It is the frame's first row, the first row after rst_n, or the row after a
 conversion that saturated at 0 or 255 or that brought the counts since the last reset past 512.
@@ -95,12 +95,18 @@ the sequence bench's run folder.
 
 ## Running it
 
-You need ngspice 45 with Verilator support (`ngspice vlnggen`), Verilator, the SKY130 PDK under
-`$PDK_ROOT`, Python 3 with numpy and scipy, and `signoff`, the project's sign-off command. Only a run of
-`signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
-on the pending list in `signoff/pending`.
+You need ngspice 45 with Verilator support (`ngspice vlnggen`), Verilator, Magic, Netgen and KLayout, the
+SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with its venv module, and `signoff`, the
+project's sign-off command. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`.
 
-Run the six-sample sequence at the typical corner, which prints the codes against the ideal codes:
+Both commands below set up what they need first: a Python environment in `build/venv` with the package and
+its test and plot extras, the conversion control built into `build/cosim/ramp_ctrl_cosim.so`, and the
+drawn blocks built into `build/layout/` from their Magic scripts.
+
+Run the six-sample sequence at the typical corner. It prints each step as it goes (integrator transfer,
+offsets and rounding phases, photocurrent search, each row's code) and then the codes against the ideal
+codes:
 
     make sequence
 
@@ -108,4 +114,5 @@ Run the tests (pytest on the measurement code, then `signoff run` on every confi
 
     make check
 
-`make` alone builds the conversion control into `build/cosim/ramp_ctrl_cosim.so` for the transients.
+`make crossings` runs each block's shortest bench once at the crossings of the supply, temperature and
+passive ranges (outside CI) and prints a table of their figures.
