@@ -45,6 +45,10 @@ Vdn_sense dn_level idn 0
 Vdn_level dn_level 0 0.4 ac 1
 Hdn dn_node 0 Vdn_sense 1k
 
+* reset window in counts
+.include ../cells/window.spice
+Vwindow window 0 {n_max + longest_ramp}
+
 * temperature for kT/C
 Btemperature temperature 0 v=temper
 
@@ -55,7 +59,6 @@ setplot const
 let kelvin = op1.v(temperature) + 273.15
 let boltzmann = 1.380649e-23
 let cint = 2e-12
-let ramp_time = 512 * 10e-9
 echo "column_v = $&op1.v(col)"
 echo "trip_v = $&op1.v(cmp_fb)"
 
@@ -70,33 +73,80 @@ setplot const
 let gain0 = noise3.onoise_spectrum[0] / noise3.inoise_spectrum[0]
 let comparator_v = noise4.onoise_total / gain0
 
-* sources: current noise integrated on Cint over 512 counts, weighted by the ramp's sinc
+* sources: spectra of each current and of their difference
+* Noise common to both currents (the PMOS diode and its gate line, the reference diodes) cancels in
+* the difference, so the cross term of the two spectra is the shared part. It acts on the net
+* position alone, while the rest accumulates with the counts in each direction.
 noise v(up_node) Vup_level dec 20 100 10g
-setplot noise5
-let weight = (sin(pi * frequency * const.ramp_time) / (pi * frequency)) ^ 2
-let charge = integ((onoise_spectrum / 1k) ^ 2 * weight)
-setplot const
-let up_v = sqrt(noise5.charge[length(noise5.charge) - 1]) / cint
 noise v(dn_node) Vdn_level dec 20 100 10g
-setplot noise7
-let weight = (sin(pi * frequency * const.ramp_time) / (pi * frequency)) ^ 2
-let charge = integ((onoise_spectrum / 1k) ^ 2 * weight)
+noise v(up_node, dn_node) Vup_level dec 20 100 10g
+setplot noise5
+let s_up = (onoise_spectrum / 1k) ^ 2
+let s_down = (noise7.onoise_spectrum / 1k) ^ 2
+let s_difference = (noise9.onoise_spectrum / 1k) ^ 2
+let s_shared = (s_up + s_down - s_difference) / 2
+let s_up_only = s_up - s_shared
+let s_down_only = s_down - s_shared
+
+* search the legal splits of the window: U + D = window, |U - D| <= 255
+let window = op1.v(window)
+let span = 255
+let period = 10e-9
+let steps = 16
+let worst = 0
+let k = -steps
+while k <= steps
+  let net = span * k / steps
+  let up_counts = (window + net) / 2
+  let down_counts = (window - net) / 2
+  let weight_up = (sin(pi * frequency * up_counts * period) / (pi * frequency)) ^ 2
+  let weight_down = (sin(pi * frequency * down_counts * period) / (pi * frequency)) ^ 2
+  let weight_net = (sin(pi * frequency * abs(net) * period) / (pi * frequency)) ^ 2
+  let charge_up = integ(s_up_only * weight_up)
+  let charge_down = integ(s_down_only * weight_down)
+  let charge_net = integ(s_shared * weight_net)
+  let last = length(charge_up) - 1
+  let variance = max(charge_up[last], 0) + max(charge_down[last], 0) + max(charge_net[last], 0)
+  if variance > worst
+    let worst = variance
+    let worst_up = sqrt(max(charge_up[last], 0)) / const.cint
+    let worst_down = sqrt(max(charge_down[last], 0)) / const.cint
+    let worst_net = sqrt(max(charge_net[last], 0)) / const.cint
+    let worst_up_counts = up_counts
+    let worst_down_counts = down_counts
+  end
+  let k = k + 1
+end
 setplot const
-let down_v = sqrt(noise7.charge[length(noise7.charge) - 1]) / cint
+let up_v = noise5.worst_up
+let down_v = noise5.worst_down
+let shared_v = noise5.worst_net
+let source_v = sqrt(noise5.worst) / cint
+let window_counts = noise5.window
+let up_counts = noise5.worst_up_counts
+let down_counts = noise5.worst_down_counts
 
 * integrator reset kT/C
 let reset_v = sqrt(boltzmann * kelvin / cint)
 
-let source_v = max(up_v, down_v)
 let total = sqrt(pixel_v ^ 2 + comparator_v ^ 2 + source_v ^ 2 + reset_v ^ 2)
 let pixel_mv = 1e3 * pixel_v
 let comparator_mv = 1e3 * comparator_v
 let source_mv = 1e3 * source_v
+let source_up_mv = 1e3 * up_v
+let source_down_mv = 1e3 * down_v
+let source_shared_mv = 1e3 * shared_v
 let reset_mv = 1e3 * reset_v
 let total_mv = 1e3 * total
 echo "comparator_gain = $&gain0"
 echo "pixel_noise_mv = $&pixel_mv"
 echo "comparator_noise_mv = $&comparator_mv"
+echo "window_counts = $&window_counts"
+echo "split_up_counts = $&up_counts"
+echo "split_down_counts = $&down_counts"
+echo "source_up_noise_mv = $&source_up_mv"
+echo "source_down_noise_mv = $&source_down_mv"
+echo "source_shared_noise_mv = $&source_shared_mv"
 echo "source_noise_mv = $&source_mv"
 echo "reset_noise_mv = $&reset_mv"
 echo "column_noise_mv = $&total_mv"
