@@ -10,79 +10,79 @@ xn1a pg IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=18 ad=0.348 as=0.348 pd=2.9
 xn1b pg IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=18 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * PMOS diode
-xp1a p11 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; 9/64: two thirds of the copies' W/L for two thirds of their current
-xp1b p11 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp1c p12 pg p11 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp1d p12 pg p11 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp1e p13 pg p12 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp1f p13 pg p12 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp1g p1k pg p13 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp1h p1k pg p13 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp1k pg pg p1k VDDA sky130_fd_pr__pfet_01v8 w=18 l=1 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; 18/1: weak inversion, leaves the bottom stack saturated
+xp1a1 p1a1 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; 9/64: two thirds of the copies' W/L for two thirds of their current
+xp1a2 p1a2 pg p1a1 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp1a3 p1a3 pg p1a2 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp1a4 p1k pg p1a3 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp1b1 p1b1 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp1b2 p1b2 pg p1b1 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp1b3 p1b3 pg p1b2 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp1b4 p1k pg p1b3 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp1k pg pg p1k VDDA sky130_fd_pr__pfet_01v8 w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 ; 18/1: weak inversion, leaves the bottom stack saturated
 
 * PMOS copy into the NMOS diode
-xp2a p21 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; 13.5/64 in twelve 4.5/16 units: 864 um2 for the up/down match
-xp2b p21 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp2c p21 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp2d p22 pg p21 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp2e p22 pg p21 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp2f p22 pg p21 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp2g p23 pg p22 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp2h p23 pg p22 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp2i p23 pg p22 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp2j p2k pg p23 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp2l p2k pg p23 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp2m p2k pg p23 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp2k ng pg p2k VDDA sky130_fd_pr__pfet_01v8 w=18 l=1 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; 18/1: as the diode's cascode
+xp2a1 p2a1 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; 13.5/64 in twelve 4.5/16 units: 864 um2 for the up/down match
+xp2a2 p2a2 pg p2a1 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2a3 p2a3 pg p2a2 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2a4 p2k pg p2a3 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2b1 p2b1 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2b2 p2b2 pg p2b1 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2b3 p2b3 pg p2b2 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2b4 p2k pg p2b3 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2c1 p2c1 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2c2 p2c2 pg p2c1 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2c3 p2c3 pg p2c2 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2c4 p2k pg p2c3 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2k ng pg p2k VDDA sky130_fd_pr__pfet_01v8 w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 ; 18/1: as the diode's cascode
 
 * Up source
-xp3a p31 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; matched to the copy
-xp3b p31 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp3c p31 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp3d p32 pg p31 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp3e p32 pg p31 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp3f p32 pg p31 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp3g p33 pg p32 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp3h p33 pg p32 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp3i p33 pg p32 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp3j p3k pg p33 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp3l p3k pg p33 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp3m p3k pg p33 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp3k IUP pg p3k VDDA sky130_fd_pr__pfet_01v8 w=18 l=1 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; 18/1 in four fingers: small drain on IUP
+xp3a1 p3a1 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; matched to the copy
+xp3a2 p3a2 pg p3a1 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3a3 p3a3 pg p3a2 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3a4 p3k pg p3a3 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3b1 p3b1 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3b2 p3b2 pg p3b1 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3b3 p3b3 pg p3b2 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3b4 p3k pg p3b3 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3c1 p3c1 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3c2 p3c2 pg p3c1 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3c3 p3c3 pg p3c2 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3c4 p3k pg p3c3 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3k IUP pg p3k VDDA sky130_fd_pr__pfet_01v8 w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 ; 18/1 in two fingers: one shared drain on IUP
 
 * NMOS cascode bias
-xp4 ncas pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2/20: about 270 nA
+xp4 ncas pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/10: about 270 nA
 xn5 ncas ncas VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2/16: puts the NMOS bottoms near 0.15 V
 
 * NMOS diode, low-voltage cascode
 xn2k ng ncas n2k VSS sky130_fd_pr__nfet_01v8 w=14 l=1.4 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; 14/1.4 in two fingers: as the output cascode
-xn2a n2k ng n21 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; 18/48 in twelve 4.5/16 units: moderate inversion, saturated at 0.15 V
-xn2b n2k ng n21 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xn2c n2k ng n21 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xn2d n2k ng n21 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xn2e n21 ng n22 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xn2f n21 ng n22 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xn2g n21 ng n22 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xn2h n21 ng n22 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xn2i n22 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xn2j n22 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xn2l n22 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xn2m n22 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn2a1 n2k ng n2a1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; 18/48 in twelve 4.5/16 units: moderate inversion, saturated at 0.15 V
+xn2a2 n2a1 ng n2a2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn2a3 n2a2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn2b1 n2k ng n2b1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn2b2 n2b1 ng n2b2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn2b3 n2b2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn2c1 n2k ng n2c1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn2c2 n2c1 ng n2c2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn2c3 n2c2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn2d1 n2k ng n2d1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn2d2 n2d1 ng n2d2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn2d3 n2d2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * Down source
 xn4k IDN ncas n4k VSS sky130_fd_pr__nfet_01v8 w=14 l=1.4 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; 14/1.4 in two fingers: shared drain, small IDN node
-xn4a n4k ng n41 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; matched to the diode
-xn4b n4k ng n41 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xn4c n4k ng n41 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xn4d n4k ng n41 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xn4e n41 ng n42 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xn4f n41 ng n42 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xn4g n41 ng n42 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xn4h n41 ng n42 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xn4i n42 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xn4j n42 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xn4l n42 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xn4m n42 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4a1 n4k ng n4a1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; matched to the diode
+xn4a2 n4a1 ng n4a2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4a3 n4a2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4b1 n4k ng n4b1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4b2 n4b1 ng n4b2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4b3 n4b2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4c1 n4k ng n4c1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4c2 n4c1 ng n4c2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4c3 n4c2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4d1 n4k ng n4d1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4d2 n4d1 ng n4d2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4d3 n4d2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * Start-up kick
 * The supply ramp couples start high through xcs, so xkp pulls pg down and xkn lifts ng long before
@@ -93,10 +93,5 @@ xcs VDDA start sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 10/10: 0.2 pF, about four 
 xkp pg start VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.42/2: weak enough that pg lands near its operating point
 xkn VDDA start ng VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.42/1: follower, lifts ng within the ramp
 xkd start ng VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2/1: drains start within about 2 us
-
-* Wire loads
-Cw1 IREF VSS 20f ; wire load estimate
-Cw2 pg VSS 20f ; wire load estimate
-Cw3 ng VSS 20f ; wire load estimate
 
 .ends
