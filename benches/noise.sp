@@ -117,6 +117,12 @@ while k <= steps
   end
   let k = k + 1
 end
+
+* Take the shared part over the whole window as well: it cancels only where it is slow against the time
+* between the up and the down ramps, so this is its bound when none of it cancels
+let weight_window = (sin(pi * frequency * window * period) / (pi * frequency)) ^ 2
+let charge_window = integ(s_shared * weight_window)
+let shared_window = sqrt(max(charge_window[length(charge_window) - 1], 0)) / const.cint
 setplot const
 let up_v = noise5.worst_up
 let down_v = noise5.worst_down
@@ -136,6 +142,8 @@ let source_mv = 1e3 * source_v
 let source_up_mv = 1e3 * up_v
 let source_down_mv = 1e3 * down_v
 let source_shared_mv = 1e3 * shared_v
+let source_shared_window_mv = 1e3 * noise5.shared_window
+let source_bound_mv = 1e3 * sqrt(up_v ^ 2 + down_v ^ 2 + noise5.shared_window ^ 2)
 let reset_mv = 1e3 * reset_v
 let total_mv = 1e3 * total
 echo "comparator_gain = $&gain0"
@@ -148,6 +156,8 @@ echo "source_up_noise_mv = $&source_up_mv"
 echo "source_down_noise_mv = $&source_down_mv"
 echo "source_shared_noise_mv = $&source_shared_mv"
 echo "source_noise_mv = $&source_mv"
+echo "source_shared_window_noise_mv = $&source_shared_window_mv"
+echo "source_bound_noise_mv = $&source_bound_mv"
 echo "reset_noise_mv = $&reset_mv"
 echo "column_noise_mv = $&total_mv"
 .endc
