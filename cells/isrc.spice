@@ -2,60 +2,96 @@
 
 .subckt isrc IREF IUP IDN VDDA VSS
 
-* Reference diode and its copy
-xn0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3/8: 27x below the cascodes' W/L, so the NMOS bottoms sit near 0.13 V
-xn1 pg IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3/8: weak inversion, saturated with 0.2 V on pg at ss_cold
+* Reference diode and the PMOS diode's sink
+xn0a IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=18 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; 1.2/18 in three: strong inversion, quieter than a weak diode
+xn0b IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=18 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn0c IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=18 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn1a pg IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=18 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; two thirds of IREF into the PMOS diode
+xn1b pg IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=18 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * PMOS diode
-xp1a p1a pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 10/80 in five: the copies' unit, as narrower segments run 7 % stronger
-xp1b p1b pg p1a VDDA sky130_fd_pr__pfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp1c p1c pg p1b VDDA sky130_fd_pr__pfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp1d p1d pg p1c VDDA sky130_fd_pr__pfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp1e p1k pg p1d VDDA sky130_fd_pr__pfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp1k pg pg p1k VDDA sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 40/2: weak inversion, leaves the bottom stack saturated
+xp1a1 p1a1 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; 9/64: two thirds of the copies' W/L for two thirds of their current
+xp1a2 p1a2 pg p1a1 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp1a3 p1a3 pg p1a2 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp1a4 p1k pg p1a3 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp1b1 p1b1 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp1b2 p1b2 pg p1b1 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp1b3 p1b3 pg p1b2 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp1b4 p1k pg p1b3 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp1k pg pg p1k VDDA sky130_fd_pr__pfet_01v8 w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 ; 18/1: weak inversion, leaves the bottom stack saturated
 
 * PMOS copy into the NMOS diode
-xp2a p2a pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 10/80 in five: Vov near 0.35 V, 800 um2 for about 0.15 % sigma
-xp2b p2b pg p2a VDDA sky130_fd_pr__pfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp2c p2c pg p2b VDDA sky130_fd_pr__pfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp2d p2d pg p2c VDDA sky130_fd_pr__pfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp2e p2k pg p2d VDDA sky130_fd_pr__pfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp2k ng pg p2k VDDA sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 40/2: as the diode's cascode
+xp2a1 p2a1 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; 13.5/64 in twelve 4.5/16 units: 864 um2 for the up/down match
+xp2a2 p2a2 pg p2a1 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2a3 p2a3 pg p2a2 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2a4 p2k pg p2a3 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2b1 p2b1 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2b2 p2b2 pg p2b1 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2b3 p2b3 pg p2b2 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2b4 p2k pg p2b3 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2c1 p2c1 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2c2 p2c2 pg p2c1 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2c3 p2c3 pg p2c2 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2c4 p2k pg p2c3 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2k ng pg p2k VDDA sky130_fd_pr__pfet_01v8 w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 ; 18/1: as the diode's cascode
 
 * Up source
-xp3a p3a pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 10/80 in five: matched to the copy
-xp3b p3b pg p3a VDDA sky130_fd_pr__pfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp3c p3c pg p3b VDDA sky130_fd_pr__pfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp3d p3d pg p3c VDDA sky130_fd_pr__pfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp3e p3k pg p3d VDDA sky130_fd_pr__pfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp3k IUP pg p3k VDDA sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 40/2: saturated up to 0.9 V out at ss_cold
+xp3a1 p3a1 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; matched to the copy
+xp3a2 p3a2 pg p3a1 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3a3 p3a3 pg p3a2 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3a4 p3k pg p3a3 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3b1 p3b1 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3b2 p3b2 pg p3b1 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3b3 p3b3 pg p3b2 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3b4 p3k pg p3b3 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3c1 p3c1 pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3c2 p3c2 pg p3c1 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3c3 p3c3 pg p3c2 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3c4 p3k pg p3c3 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3k IUP pg p3k VDDA sky130_fd_pr__pfet_01v8 w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 ; 18/1 in two fingers: one shared drain on IUP
+
+* NMOS cascode bias
+xp4 ncas pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/10: about 270 nA
+xn5 ncas ncas VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2/16: puts the NMOS bottoms near 0.15 V
 
 * NMOS diode, low-voltage cascode
-* Keep the NMOS cascodes small. A step on IDN couples through their gate overlap into IREF and, through the 2000 um2 bottoms, into ng, and both lines settle over microseconds.
-xn2k ng IREF n2k VSS sky130_fd_pr__nfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 14/1.4: weak inversion, compromise between DIBL and coupling into IREF
-xn2a n2k ng n2b VSS sky130_fd_pr__nfet_01v8 w=45 l=15 nf=5 ad=13.05 as=13.05 pd=90.58 ps=90.58 ; 45/45 in three: 2000 um2 near weak inversion for about 0.15 % sigma
-xn2b n2b ng n2c VSS sky130_fd_pr__nfet_01v8 w=45 l=15 nf=5 ad=13.05 as=13.05 pd=90.58 ps=90.58
-xn2c n2c ng VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=15 nf=5 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xn2k ng ncas n2k VSS sky130_fd_pr__nfet_01v8 w=14 l=1.4 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; 14/1.4 in two fingers: as the output cascode
+xn2a1 n2k ng n2a1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; 18/48 in twelve 4.5/16 units: moderate inversion, saturated at 0.15 V
+xn2a2 n2a1 ng n2a2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn2a3 n2a2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn2b1 n2k ng n2b1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn2b2 n2b1 ng n2b2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn2b3 n2b2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn2c1 n2k ng n2c1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn2c2 n2c1 ng n2c2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn2c3 n2c2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn2d1 n2k ng n2d1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn2d2 n2d1 ng n2d2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn2d3 n2d2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * Down source
-xn4k IDN IREF n4k VSS sky130_fd_pr__nfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 14/1.4: saturated down to 0.2 V out at ff_hot
-xn4a n4k ng n4b VSS sky130_fd_pr__nfet_01v8 w=45 l=15 nf=5 ad=13.05 as=13.05 pd=90.58 ps=90.58 ; 45/45 in three: matched to the diode
-xn4b n4b ng n4c VSS sky130_fd_pr__nfet_01v8 w=45 l=15 nf=5 ad=13.05 as=13.05 pd=90.58 ps=90.58
-xn4c n4c ng VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=15 nf=5 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xn4k IDN ncas n4k VSS sky130_fd_pr__nfet_01v8 w=14 l=1.4 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; 14/1.4 in two fingers: shared drain, small IDN node
+xn4a1 n4k ng n4a1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; matched to the diode
+xn4a2 n4a1 ng n4a2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4a3 n4a2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4b1 n4k ng n4b1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4b2 n4b1 ng n4b2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4b3 n4b2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4c1 n4k ng n4c1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4c2 n4c1 ng n4c2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4c3 n4c2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4d1 n4k ng n4d1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4d2 n4d1 ng n4d2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xn4d3 n4d2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * Start-up kick
 * The supply ramp couples start high through xcs, so xkp pulls pg down and xkn lifts ng long before
-* the 400 nA reference could slew them. xkd then drains start once ng nears its operating point and
+* the reference could slew them. xkd then drains start once ng nears its operating point and
 * holds it at VSS, so afterwards every kick device is off and the kick draws no current.
 * The kick needs a supply ramp of a few microseconds or faster.
 xcs VDDA start sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 10/10: 0.2 pF, about four times the gate load on start
 xkp pg start VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.42/2: weak enough that pg lands near its operating point
 xkn VDDA start ng VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.42/1: follower, lifts ng within the ramp
-xkd start ng VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2/1: twice the diode's W/L, drains start within about 2 us
-
-* Wire loads
-Cw1 IREF VSS 20f ; wire load estimate
-Cw2 pg VSS 20f ; wire load estimate
-Cw3 ng VSS 20f ; wire load estimate
+xkd start ng VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2/1: drains start within about 2 us
 
 .ends
