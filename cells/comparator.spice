@@ -16,11 +16,21 @@ XPU pbias CMP_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 * 24/0.35 tail: low Vdsat, stays saturated at 0.6 V in, 1.62 V, -20 C
 XT1 s1 pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * 24/0.15 pair: minimum length for the lowest Vsg at ss and -20 C
-XM1 d1 VSH s1 s1 sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XM2 d2 VINT s1 s1 sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* The pair's well sits on VDDA, not on s1. A well that swings with the tail at wake-up couples about
+* 8 mV onto each floating input, three times what the channel alone gives.
+XM1 d1 VSH s1 VDDA sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM2 d2 VINT s1 VDDA sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* Take back the rest of the wake-up kick with complementary charge. These lvt devices invert as enb falls
+* and draw about as much charge from each input as the pair gives it.
+XKS enb VSH enb VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XKI enb VINT enb VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Hold the tail node at VSS while disabled. Left floating it decays with the time since the last
 * conversion, and the pair's wake-up kick on VINT, which keeps its charge, then changes from row to row.
 XNS1 s1 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Hold the preamplifier outputs at VSS while disabled. Left to their diodes they stop near 0.15 V and
+* differ by the last decision, so the power-down kick on VINT no longer cancels the wake-up kick.
+XND1 d1 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XND2 d2 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XN1 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.3 ad=0.41 as=0.41 pd=3.38 ps=3.38
 XN2 d2 d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.3 ad=0.41 as=0.41 pd=3.38 ps=3.38
 * cross pair at 0.36 of the diodes: more is slower out of overload
