@@ -61,16 +61,4 @@ XPO2 COMP y nor VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XNO1 COMP y VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XNO2 COMP enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire load estimates
-Cw1 IBIAS VSS 2f
-Cw2 nm VSS 1f
-Cw3 pbias VSS 5f
-Cw4 s1 VSS 3f
-Cw5 d1 VSS 2f
-Cw6 d2 VSS 2f
-Cw7 mir VSS 1f
-Cw8 x VSS 2f
-Cw9 y VSS 1f
-Cw10 enb VSS 1f
-Cw11 COMP VSS 2f
 .ends comparator
