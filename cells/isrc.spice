@@ -51,7 +51,7 @@ xp3c4 p3k pg p3c3 VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9
 xp3k IUP pg p3k VDDA sky130_fd_pr__pfet_01v8 w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 ; 18/1 in two fingers: one shared drain on IUP
 
 * NMOS cascode bias
-xp4 ncas pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/10: about 270 nA
+xp4 ncas pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.2 l=10 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; 1.2/10: about 320 nA, and clear of the w = 1 bin, whose Pclm goes negative at ss and -20 C
 xn5 ncas ncas VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2/16: puts the NMOS bottoms near 0.15 V
 
 * NMOS diode, low-voltage cascode

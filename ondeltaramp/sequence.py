@@ -21,8 +21,6 @@ SYNC_STAGES = 2
 CODE_CORRECTION = 3
 DARK = "dark"
 
-# The pixel transfer needs no settled current sources, so it reads its row soon after power-up
-TRANSFER_ROW_START = 10e-6
 
 # Integrator transfer: ramp lengths, each from a reset, with the column at the ramp's end
 TRANSFER_COUNTS = [20, 60, 100]
@@ -76,7 +74,9 @@ def logic_pwl(name, start, windows):
 
 def pixel_transfer(corner, photocurrents, tag):
     """Column voltage at the hold of a row for each photocurrent, each pixel on a column of its own."""
-    start = TRANSFER_ROW_START
+    # Read at the first row's time, because a soft reset at 85 C still depends on how long the
+    # photodiode has floated since power-up
+    start = row_start(0)
     reset_start, reset_stop, select_start, select_stop = pixel_timing(start)
     columns = range(len(photocurrents))
     deck = [corner.preamble(f"pixel transfer {tag}"), bench.supplies(),
