@@ -3,19 +3,22 @@
 .subckt switches IUP IDN VINT COL VRST UP_INT UP_INT_B UP_DUMP DN_INT DN_INT_B DN_DUMP IDLE RST RST_B VSS
 
 * Up source steering
-* INT and DUMP are the same size, so the charge that DUMP leaves on the source node at steer-on equals what INT takes back at steer-off.
-xui IUP UP_INT VINT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15: passes 3 uA at 0.7 V and ss_cold, 0.42 passes less than 400 nA
+* INT and DUMP are two-finger low-Vt devices with the source node on the outer fingers. INT's VINT diffusion is
+* the shared middle one, which halves its junction leakage onto VINT at 85 C.
+xui VINT UP_INT IUP VSS sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.2 nf=2 ad=0.1276 as=0.2552 pd=1.46 ps=2.92 ; 0.88/0.2: 12 uA at 0.7 V with 0.2 V drop at ss_cold, against 2.6 uA for a 1/0.15 standard nfet
 * The dummy takes back the INT switch's channel charge on VINT, which would otherwise raise VINT for
-* as long as the switch is on and move every crossing by a quarter LSB, early going up and late going down.
-xuid VINT UP_INT_B VINT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half of xui
-xud IUP UP_DUMP COL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to xui
+* as long as the switch is on and move every crossing, early going up and late going down.
+xuid VINT UP_INT_B VINT VSS sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.2 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 ; one finger of xui
+* DUMP is 2 % narrower than INT. Its charge left on the source node at steer-on reaches VINT, and INT's charge
+* left on the node at steer-off does not, so the two must be equal. The trim is set from the switches_charge bench.
+xud COL UP_DUMP IUP VSS sky130_fd_pr__nfet_01v8_lvt w=0.86 l=0.2 nf=2 ad=0.1247 as=0.2494 pd=1.44 ps=2.88 ; 0.86/0.2: trimmed to xui
 * Both sources idle onto VRST, where their currents cancel. Every node facing VINT through an open switch then sits at 0.18 V or above, so no switch leaks at Vgs = 0.
 xuz IUP IDLE VRST VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 
 * Down source steering
-xdi IDN DN_INT VINT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15: passes 3 uA at 0.7 V and ss_cold, 0.42 passes less than 400 nA
-xdid VINT DN_INT_B VINT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half of xdi
-xdd IDN DN_DUMP COL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to xdi
+xdi VINT DN_INT IDN VSS sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.2 nf=2 ad=0.1276 as=0.2552 pd=1.46 ps=2.92 ; as xui
+xdid VINT DN_INT_B VINT VSS sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.2 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 ; one finger of xdi
+xdd COL DN_DUMP IDN VSS sky130_fd_pr__nfet_01v8_lvt w=0.86 l=0.2 nf=2 ad=0.1247 as=0.2494 pd=1.44 ps=2.88 ; as xud
 xdz IDN IDLE VRST VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 
 * Integrator reset T-switch
