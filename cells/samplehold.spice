@@ -11,7 +11,8 @@ XMDN VSH SH_B VSH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XMDP VSH SH VSH VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; half of XMP
 
 * Hold
-XCSH VSH VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=50 ; 20 x 50: 2 pF, equal to Cint
+XCSH1 VSH VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=26 ; two 19 x 26 units: 2 pF, equal to Cint and shaped alike, 19.28 um wide with the enclosure
+XCSH2 VSH VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=26
 
 Cw1 VSH VSS 3f ; wire load estimate
 
