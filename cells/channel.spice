@@ -22,12 +22,13 @@ Xsources IREF IUP IDN VDDA VSS isrc
 Xintegrator IUP IDN UP_L DN_L SRC_EN_L INT_RST_L VINT COL VRST VDDA VDDD VSS integrator
 
 * comparator, output buffer and lag delay
-* A poly resistor into a MIM cap delays the flip by about 1.3 ns, so that the lag from the ramp's
-* crossing to the synchroniser's first flop sits near half a clock period. Passives hold the delay
-* within about 20 % over the corners, where a chain of gates moved it by a factor of two.
+* A poly resistor into a MIM cap delays the flip so that the lag from the ramp's crossing to the
+* synchroniser's first flop sits near half a clock period. The passives move the delay by about two
+* over the corners, where the comparator's own lag moves by nearly the same ratio the same way, so the
+* delay is set to balance the phase margins at ff_hot and ss_cold.
 Xcomparator VSH VINT CMP_EN COMP IBIAS_CMP VDDA VSS comparator
 Xcompbuf COMP VSS VSS VDDD VDDD COMP_D sky130_fd_sc_hd__buf_1
-XRlag COMP_D COMP_RC VSS sky130_fd_pr__res_high_po_0p35 l=24 ; 24/0.35: about 77 kohm
+XRlag COMP_D COMP_RC VSS sky130_fd_pr__res_high_po_0p35 l=72 ; 72/0.35: about 230 kohm
 XClag COMP_RC VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 3 x 3: about 20 fF with the buffer's input
 Xlagbuf COMP_RC VSS VSS VDDD VDDD COMP_OUT sky130_fd_sc_hd__buf_1
 

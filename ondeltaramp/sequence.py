@@ -72,24 +72,26 @@ def logic_pwl(name, start, windows):
     return f"V{name} {name} 0 pwl({text})\n"
 
 
-def pixel_transfer(corner, photocurrents, tag):
-    """Column voltage at the hold of a row for each photocurrent, each pixel on a column of its own."""
-    # Read at the first row's time, because a soft reset at 85 C still depends on how long the
-    # photodiode has floated since power-up
-    start = row_start(0)
-    reset_start, reset_stop, select_start, select_stop = pixel_timing(start)
+def pixel_transfer(corner, photocurrents, tag, rows=None):
+    """Column voltage at the hold for each photocurrent, each pixel on a column of its own.
+
+    Each pixel is read at the time of its row in the sequence (the first row by default), because a
+    soft reset at 85 C still depends on how long the photodiode has floated since power-up.
+    """
+    rows = [0] * len(photocurrents) if rows is None else list(rows)
     columns = range(len(photocurrents))
     deck = [corner.preamble(f"pixel transfer {tag}"), bench.supplies(),
-            bench.references([f"ibias{column}" for column in columns]),
-            logic_pwl("sh_l", start, [(0, bench.HOLD_CLOCK)]),
-            logic_pwl("col_en_l", start, [(0, None)])]
+            bench.references([f"ibias{column}" for column in columns])]
     probes = []
-    for column, current in zip(columns, photocurrents):
-        text = bench.pixel(column, reset_start, reset_stop, select_start, select_stop, current)
+    for column, current, row in zip(columns, photocurrents, rows):
+        start = row_start(row)
+        text = bench.pixel(column, *pixel_timing(start), current)
         deck.append(text.replace(" col 0 pixel3t", f" col{column} 0 pixel3t"))
-        deck.append(f"Xshbuf{column} sh_l 0 0 vddd vddd sh{column} sky130_fd_sc_hd__buf_2\n"
-                    f"Xshinv{column} sh_l 0 0 vddd vddd shb{column} sky130_fd_sc_hd__inv_2\n"
-                    f"Xcolbuf{column} col_en_l 0 0 vddd vddd colen{column} sky130_fd_sc_hd__buf_1\n"
+        deck.append(logic_pwl(f"sh_l{column}", start, [(0, bench.HOLD_CLOCK)]) +
+                    logic_pwl(f"col_en_l{column}", start, [(0, None)]) +
+                    f"Xshbuf{column} sh_l{column} 0 0 vddd vddd sh{column} sky130_fd_sc_hd__buf_2\n"
+                    f"Xshinv{column} sh_l{column} 0 0 vddd vddd shb{column} sky130_fd_sc_hd__inv_2\n"
+                    f"Xcolbuf{column} col_en_l{column} 0 0 vddd vddd colen{column} sky130_fd_sc_hd__buf_1\n"
                     f"Xbias{column} col{column} colen{column} ibias{column} 0 colbias\n"
                     f"Xhold{column} col{column} sh{column} shb{column} vsh{column} vdda 0 samplehold\n"
                     f"Ccolumn{column} col{column} 0 {bench.COLUMN_LOAD:g}\n")
@@ -99,12 +101,12 @@ def pixel_transfer(corner, photocurrents, tag):
             deck.append(f"Xidle{column}_{other} vddpix idle{column}_{other} 0 0 col{column} 0 pixel3t\n")
         probes.append(f"v(col{column})")
 
-    stop = hold_time(start) + 100e-9
+    stop = hold_time(row_start(max(rows))) + 100e-9
     deck.append(f".save {' '.join(probes)}\n.control\n{bench.transient(stop)}\n"
                 f"wrdata transfer_{tag}.txt {' '.join(probes)}\n.endc\n.end\n")
     spice.run("".join(deck), f"transfer_{tag}", corner.folder)
     waves = read_wrdata(corner.folder / f"transfer_{tag}.txt", probes)
-    return np.array([waves.at(probe, column_time(start)) for probe in probes])
+    return np.array([waves.at(probe, column_time(row_start(row))) for probe, row in zip(probes, rows)])
 
 
 def channel_stimulus(corner, tag, events, column, extra, probes, stop, reset_level=bench.VRST):
@@ -239,11 +241,17 @@ def integrator_transfer(corner):
 
 
 def find_photocurrents(corner, targets):
-    """Photocurrents that put the column at each target at the hold, and the pixel's dark level."""
+    """Photocurrents that put the column at each row's target at the hold, and the pixel's dark level.
+
+    targets holds one column voltage a row, or None for a dark row. Returns the dark level and one
+    photocurrent a row (None for a dark row), or None in place of the list when a target lies above
+    the dark level.
+    """
     coarse = np.linspace(0.0, 6e-9, 13)
     columns = pixel_transfer(corner, coarse, "coarse")
     dark = float(columns[0])
-    wanted = np.array(sorted(set(targets)))
+    lit = [row for row, target in enumerate(targets) if target is not None]
+    wanted = np.array([targets[row] for row in lit])
     if np.any(wanted > dark):
         return dark, None
     below = np.nonzero(columns < wanted.min())[0]
@@ -256,16 +264,20 @@ def find_photocurrents(corner, targets):
     currents = np.interp(wanted, columns[::-1], coarse[::-1])
     slope = np.gradient(columns, coarse)
 
-    # refine each photocurrent by Newton steps on its own column
+    # refine each row's photocurrent by Newton steps on a column of its own, read at the row's time
     for attempt in range(4):
-        reached = pixel_transfer(corner, currents, f"fine{attempt}")
+        print(f"refining the photocurrents, pass {attempt + 1}", file=sys.stderr, flush=True)
+        reached = pixel_transfer(corner, currents, f"fine{attempt}", rows=lit)
         error = reached - wanted
         if np.all(np.abs(error) < SEARCH_TOLERANCE * NOMINAL_LSB):
             break
         currents = currents - error / np.interp(currents, coarse, slope)
     else:
         raise measure.MeasureError("the photocurrent search did not converge")
-    return dark, dict(zip(wanted, currents))
+    found = [None] * len(targets)
+    for row, current in zip(lit, currents):
+        found[row] = float(current)
+    return dark, found
 
 
 def main_run(corner, photocurrents, tag="sequence"):
@@ -386,14 +398,13 @@ def main(argv=None):
 
     # Set the pixels on integer positions
     print("searching the photocurrents", file=sys.stderr, flush=True)
-    targets = {position: reset_level - channel_offset + position * lsb
-               for position in positions if position != DARK}
-    dark, currents = find_photocurrents(corner, list(targets.values()))
+    targets = [None if position == DARK else reset_level - channel_offset + position * lsb
+               for position in positions]
+    dark, photocurrents = find_photocurrents(corner, targets)
     print(f"dark_v = {dark:.4f}")
-    if currents is None:
+    if photocurrents is None:
         print(f"a target lies above the pixel's dark level ({dark:.4f} V)", file=sys.stderr)
         return 1
-    photocurrents = [None if position == DARK else currents[targets[position]] for position in positions]
 
     # Run the rows
     print(f"converting {len(positions)} rows", file=sys.stderr, flush=True)
