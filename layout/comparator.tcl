@@ -34,7 +34,7 @@ proc device {name type w l nf x y {topc 1} {botc 1}} {
 }
 
 # Tracks and stubs
-set tracks {VDDA VSS VSH VINT s1 d1 d2 pbias nm IBIAS CMP_EN enb mir x y COMP}
+set tracks {y VSS x VDDA mir d1 d2 COMP s1 enb pbias VSH VINT CMP_EN nm IBIAS}
 set track_left 8.6
 set track_pitch 0.7
 array set span {}
@@ -200,25 +200,25 @@ proc next {above below} {
     return $centre
 }
 
-# PMOS group, top down
-set pmos_top $cursor
-set cursor [expr {$cursor - 0.6}]
+# Groups of one device type each, top down; each group gets its own guard ring
+set groups {}
 
-# enable inverter pull-up
-set y [next 1.0 1.4]
-narrow pe sky130_fd_pr__pfet_01v8 0.84 0.15 $column $y enb VDDA CMP_EN
+proc group_begin {kind} {
+    global cursor group_kind group_top
+    set group_kind $kind
+    set group_top $cursor
+    set cursor [expr {$cursor - 0.6}]
+}
 
-# output gate pull-up, a series pair around the nor node
-set y [next 1.62 1.62]
-dual po sky130_fd_pr__pfet_01v8 1 0.15 $column $y VDDA "" COMP enb y
+proc group_end {} {
+    global cursor gap groups group_kind group_top
+    set bottom [expr {$cursor + $gap - 0.6}]
+    lappend groups [list $group_kind $group_top $bottom]
+    set cursor [expr {$bottom - 2.2}]
+}
 
-# bias pull-up and third stage
-set y [next 1.32 1.32]
-dual pupy sky130_fd_pr__pfet_01v8 0.42 0.15 $column $y pbias VDDA y CMP_EN x
-
-# second-stage mirror
-set y [next 1.62 1.62]
-dual p78 sky130_fd_pr__pfet_01v8 1 0.15 $column $y mir VDDA x mir mir
+# bias, tail and input pair
+group_begin n
 
 # bias diode
 set y [next 2.6 2.6]
@@ -284,12 +284,10 @@ foreach j {3 9} {
 paintbox metal1 [expr {[fx 3] - 0.145}] [expr {$low - 0.76}] [expr {[fx 9] + 0.145}] [expr {$low - 0.44}]
 stub VSH [fx 9] [expr {$low - 0.6}]
 
-set pmos_bottom [expr {$cursor + $gap - 0.6}]
+group_end
 
-# NMOS group, top down
-set cursor [expr {$pmos_bottom - 2.2}]
-set nmos_top $cursor
-set cursor [expr {$cursor - 0.6}]
+# preamplifier loads and the NMOS half of the later stages
+group_begin p
 
 # preamplifier loads: dummy, d1 d1, d2 d2, dummy
 set y [next 1.5 1.5]
@@ -321,6 +319,10 @@ foreach j {1 6} {
     paintbox metal2 [expr {[gx $j] - 0.16}] $y [expr {[gx $j] + 0.16}] [expr {$top + 0.1}]
 }
 
+# tail hold and enable inverter pull-down
+set y [next 1.32 1.32]
+dual nsne sky130_fd_pr__nfet_01v8 0.42 0.15 $column $y s1 VSS enb enb CMP_EN
+
 # cross pair
 set y [next 1.3 1.7]
 dual_long cross sky130_fd_pr__nfet_01v8_lvt 0.5 0.3 $column $y d1 VSS d2 d2 d1
@@ -333,19 +335,43 @@ dual hold sky130_fd_pr__nfet_01v8 0.42 0.15 $column $y d1 VSS d2 enb enb
 set y [next 1.5 1.5]
 dual_wide n78 sky130_fd_pr__nfet_01v8_lvt 1.8 0.3 $column $y mir VSS x d2 d1
 
+# output hold on x and output gate pull-down
+set y [next 1.32 1.32]
+dual nxo sky130_fd_pr__nfet_01v8 0.42 0.15 $column $y x VSS COMP enb enb
+
 # third stage
 set y [next 1.0 1.4]
 narrow ny sky130_fd_pr__nfet_01v8_lvt 0.76 0.3 $column $y y VSS d2
 
-# output gate pull-downs
+# output gate pull-down on y
 set y [next 0.9 1.3]
 narrow no1 sky130_fd_pr__nfet_01v8 0.5 0.15 $column $y COMP VSS y
-set y [next 1.32 1.32]
-dual nxo sky130_fd_pr__nfet_01v8 0.42 0.15 $column $y x VSS COMP enb enb
 
-# tail hold and enable inverter pull-down
+group_end
+
+# PMOS half of the later stages
+group_begin n
+
+# bias pull-up and third stage
 set y [next 1.32 1.32]
-dual nsne sky130_fd_pr__nfet_01v8 0.42 0.15 $column $y s1 VSS enb enb CMP_EN
+dual pupy sky130_fd_pr__pfet_01v8 0.42 0.15 $column $y pbias VDDA y CMP_EN x
+
+# output gate pull-up, a series pair around the nor node
+set y [next 1.62 1.62]
+dual po sky130_fd_pr__pfet_01v8 1 0.15 $column $y VDDA "" COMP enb y
+
+# second-stage mirror
+set y [next 1.62 1.62]
+dual p78 sky130_fd_pr__pfet_01v8 1 0.15 $column $y mir VDDA x mir mir
+
+# enable inverter pull-up
+set y [next 1.0 1.4]
+narrow pe sky130_fd_pr__pfet_01v8 0.84 0.15 $column $y enb VDDA CMP_EN
+
+group_end
+
+# complementary charge and bias branch
+group_begin p
 
 # complementary charge: all strips on enb, odd fingers on VSH, even fingers on VINT
 set y [next 1.85 1.85]
@@ -370,18 +396,23 @@ single nm sky130_fd_pr__nfet_01v8 10.5 2 $column $y nm VSS IBIAS
 set y [next 1.6 1.45]
 single nr sky130_fd_pr__nfet_01v8 2 2 $column $y IBIAS VSS IBIAS
 
-set nmos_bottom [expr {$cursor + $gap - 0.6}]
+group_end
 
-# guard rings, the n-well and their supply taps
+# guard rings, the n-wells and their supply taps
 set left [expr {$column - $halfwidth}]
 set right [expr {$column + $halfwidth}]
-paintbox nwell [expr {$left - 0.6}] [expr {$pmos_bottom - 0.6}] [expr {$right + 0.6}] [expr {$pmos_top + 0.6}]
-ring n $left $pmos_bottom $right $pmos_top
-ring p $left $nmos_bottom $right $nmos_top
-mcon $right $pmos_top
-stub VDDA $right $pmos_top
-mcon $right $nmos_top
-stub VSS $right $nmos_top
+foreach group $groups {
+    lassign $group kind top bottom
+    if {$kind eq "n"} {
+        paintbox nwell [expr {$left - 0.6}] [expr {$bottom - 0.6}] [expr {$right + 0.6}] [expr {$top + 0.6}]
+        set supply VDDA
+    } else {
+        set supply VSS
+    }
+    ring $kind $left $bottom $right $top
+    mcon $right $top
+    stub $supply $right $top
+}
 
 # tracks over each net's stubs
 foreach net $tracks {
