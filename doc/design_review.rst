@@ -58,9 +58,10 @@ Serious cases
    * - R7
      - A saturated pixel collapsed the dumped down source.
      - serious
-     - A clamp in the column bias, enabled after the hold. A row that saturates at 0 makes the next row
-       a reset row.
-     - pixel bench (clamp_col_v); rtl/ramp_ctrl.sv; the logic bench is not built yet
+     - A row that saturates at 0 makes the next row a reset row, so the charge that a collapsed down
+       source draws from Cint never reaches a later code. The clamp that first stood here was removed
+       (case R12).
+     - rtl/ramp_ctrl.sv; the logic bench is not built yet
    * - R8
      - The down mirror cannot match to 0.3 % at 0.2 V in pitch-sized devices.
      - serious
@@ -119,9 +120,9 @@ Cases of the second reading
      - The clamp shares the column sink with the pixel follower while sampling, so a 0.2 V pixel reads
        several LSB high.
      - serious
-     - The clamp is enabled at clock 151, after the hold, and before the sources dump into the column.
-     - pixel bench and the row clamp_after_hold (clamp_error_mv 0.000 mV against clamp_error_on_mv 26 to
-       35 mV with the clamp left on)
+     - The clamp was first enabled after the hold. It still lifted the column above the held sample at
+       steer-on (case R12), so it is removed.
+     - frame bench (the still column holds its code over 30 rows)
 
 Minor cases
 -----------
@@ -154,3 +155,69 @@ Minor cases
    * - m7
      - The source node's share is step-proportional and enters the end-to-end LSB.
      - sequence bench (lsb_mv)
+
+Cases of the review of the first cut
+------------------------------------
+
+The first cut on transistors was read again with its own waveforms. Cases R12 to R15 came from that
+reading. The figures in the last column are from the runs named there, on the schematic with the
+current sources drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Every conversion left about 0.1 LSB on Cint, so a still column read one code low from its sixth
+       row and two low from its fourteenth. At steer-on VINT jumps by the source node's share of the
+       difference between the column and VINT, and the clamp lifted the column 12 to 22 mV above the
+       held sample. The comparator's 7.8 mV wake-up kick added a share of its own and did not cancel
+       exactly at power-down.
+     - serious
+     - The clamp is removed. The comparator's pair has its well on VDDA, its outputs are held low while
+       disabled and complementary devices take back the rest of the kick (0.18 to 0.57 mV). The down
+       source's node is smaller (16 fF against 20 fF), and the switches are balanced at both edges.
+       What is left per conversion alternates in sign with the ramp's direction and cancels over a
+       still column's zigzag.
+     - frame bench and the row frame_column (30 rows after one reset, every corner; drift per
+       conversion printed); steering bench with and without the comparator (uncounted_*_lsb and
+       uncounted_*_quiet_lsb); switches_charge bench of the switches alone
+   * - R13
+     - The rounding point rested on a chain of seven delay buffers, so the lag's phase moved from
+       0.53 T at tt to 0.73 to 0.83 T at ss_cold.
+     - serious
+     - The chain is replaced by a poly resistor into a MIM cap, sized to balance the phase margins at
+       ff_hot and ss_cold. K is SYNC_STAGES plus LAG_CLOCKS in the logic, and the sequence bench fails
+       when the measured phase would need another K.
+     - sequence, frame and grey benches (phase_up, phase_down, phase_margin_up, phase_margin_down at
+       every corner)
+   * - R14
+     - The worst sample carries n_max plus the longest ramp, 752 counts, and the sources' noise over
+       that window was estimated over 512 counts only.
+     - serious
+     - The window is n_max + longest_ramp from cells/window.spice, which also gives the logic its
+       N_MAX. The source noise is split into the part that grows with each direction's counts and the
+       part both currents share, which acts on the net position, and the worst legal split is taken.
+       n_max stays 512. The sources' noise is mostly channel noise, so the shared part cancels only as
+       far as it is slow against the time between ramps; the bench prints the bound with no
+       cancellation beside the estimate.
+     - noise bench (source_up_noise_mv, source_down_noise_mv, source_shared_noise_mv,
+       source_bound_noise_mv, column_noise_mv at 85 C)
+   * - R15
+     - The sources in 10/16 units did not fit the 20 µm pitch, and Cint and Csh were 20.28 µm wide.
+     - serious
+     - The sources use one 4.5/16 unit in three columns with two-dimensional common centroids, 18.56 µm
+       wide and 424 µm tall. Cint and Csh are two 19 x 26 µm MIM units each, 19.28 µm wide. Each drawn
+       block has a width row of its own.
+     - isrc configuration (isrc_width, isrc_match on the extracted layout); comparator configuration
+       (comparator_width)
+   * - S3
+     - The dark, dark, mid-grey sequence on transistors at ff_hot was not built.
+     - serious
+     - Built from a case file, as every sequence now is.
+     - grey bench and the row dark_grey at ff_hot

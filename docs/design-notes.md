@@ -14,8 +14,15 @@ is multiplied by the mirror ratio. A 2/4 diode with an 8 × 2/4 sink adds gate c
 and the total is 142 µV at ff_hot.
 
 **Clamp on while sampling.** The clamp and the pixel follower share the 2 µA sink like a differential pair, so
-a clamp enabled during sampling moves a 0.2 V pixel by 26 to 35 mV. The logic raises CLAMP_EN one clock after
-the hold, and the sampled value no longer moves.
+a clamp enabled during sampling moved a 0.2 V pixel by 26 to 35 mV. It was then raised one clock after the
+hold, which still lifted the column 12 to 22 mV above the held sample at steer-on. The source node carried
+that difference onto Cint in every conversion, and a still column drifted by about 0.1 LSB a row. The clamp
+is removed. A bright row saturates at 0 and makes the next row a reset row, so it needs no clamp.
+
+**Pixel transfer read at the wrong time.** At 85 C a soft reset still depends on how long the photodiode has
+floated since power-up. A transfer run that read every pixel early, or at the first row's time only, placed
+the later rows of a 30-row column 0.11 to 0.16 LSB low at ff_hot. The search now reads each row's pixel at
+that row's own time.
 
 ## Current sources and switches
 
@@ -58,10 +65,38 @@ estimates at about a quarter LSB on VINT while the switch is on, which fits that
 VINT, driven by the complement, were added; afterwards row 4 read right and row 6 still read one low, which
 the lag delay line below then mended.
 
-**Down conversions leave charge.** Each down conversion on the whole channel leaves about 0.15 LSB on VINT and
-each up conversion about 0.04 LSB, against 0.02 LSB in the budget. The steering bench alone shows 0.034 and
-0.011 LSB, so most of it comes with the comparator or the bias lines in the whole channel. The cause is not
-found yet, so the sequence's accumulated error grows by about 0.1 LSB a conversion.
+**Down conversions leave charge.** Each down conversion on the whole channel left about 0.15 LSB on VINT and
+each up conversion about 0.04 LSB. Taking one term away at a time showed the causes: the clamp's lift of the
+column (above), the comparator's wake-up kick times the source node's share (0.047 LSB at tt for each
+direction with the clamp gone), and a part that depends on the previous ramp's direction. The last is the
+node's share of the K - 0.5 counts by which the ramp overshoots the sample, so it alternates in sign over a
+still column and cancels. With the kick cut and the down node smaller, a 30-row column drifts by 0.002 to
+0.006 LSB a conversion at tt and ss_cold.
+
+**NMOS cascodes on IREF.** With the output cascodes' gates on IREF, the NMOS bottom devices stayed below
+saturation and the down current bowed by 0.5 to 0.8 % over 0.2 to 0.6 V. A separate cascode bias (ncas)
+puts the bottoms at 0.16 V.
+
+**Noisy reference diodes.** Weak-inversion reference diodes (xn0, xn1) gave most of the shared source noise.
+Strong-inversion 1.2/18 devices replaced them.
+
+**Slow start-up at a third of the current.** With the PMOS diode at a third of IREF, the currents took 70 µs
+to settle. At two thirds they settle within 41 to 44 µs at the extreme corners, before the first row at 70 µs.
+
+**Shared inner nodes against LVS.** Series stacks of parallel units with shared inner nodes did not match
+the drawn parallel chains. The schematic now has separate chains, as drawn.
+
+**Cascode bias device in a bad model bin.** A 1/10 PMOS for the cascode bias stopped every transient at ss and
+-20 C, because BSIM4's parameter check finds a negative Pclm in the w = 1 bin under the hsa compatibility
+mode. It is 1.2/10.
+
+**Switch too weak at ss_cold.** A 1/0.15 standard-Vt INT switch passed only 2.6 µA at 0.7 V at ss_cold. The INT
+and DUMP switches are two-finger 0.88/0.2 low-Vt devices with VINT on the shared middle diffusion, which
+also halves their junction leakage onto VINT.
+
+**Unequal switch edges.** INT opened 30 to 80 ps after DUMP closed at steer-off, about 0.005 LSB a conversion,
+and the steer-off gap reached 0.51 ns at ss_cold through a slow nor3. DUMP is now driven by a nor2 and two
+inverters, which match INT's nand2 and inverter within about 10 ps.
 
 ## Comparator
 
@@ -85,6 +120,11 @@ depended on how long the comparator had been off, so the first conversion after 
 off the later ones, and the integrator transfer bowed by 0.17 LSB over 20 to 100 counts. The tail is now held at
 VSS while disabled, and the transfer's residual fell to 0.025 LSB. Holding it at VDDA instead turned the pair
 fully on while disabled and drew 300 µW.
+
+**Kick on the floating inputs.** With the pair's well on its tail, the well swung at wake-up and coupled
+about 8 mV onto each input. The well is now on VDDA, the preamplifier outputs are held low while disabled so
+the power-down kick matches the wake-up kick, and low-Vt devices on the inverted enable take back the rest.
+The kick fell from 7.8 mV to 0.18 to 0.57 mV.
 
 **Lag too short for K = 3.** The faster comparator (delay about 3 ns) brought the lag from the crossing to the
 synchroniser's first flop to about 0.3 T at tt, so a sample just above an integer LSB read one code low. A
@@ -112,6 +152,19 @@ passes. The sequence bench keeps its pixel transfer above the lowest target and 
 **Column read during the hold edge.** The column was first read at the hold instant, where the S/H switch's
 charge injection moves it by 0.3 mV, so the pixel transfer and the sequence disagreed by 0.15 LSB. The column
 is now read 2 ns before the hold.
+
+**Gate delay chain for the rounding phase.** The seven clkdlybuf4s50 below centred the phase at tt only,
+because their delay doubles from ff_hot to ss_cold. A poly resistor into a MIM cap replaced them. Its delay
+still varies by about two over the corners (res and cap move with the process corners here), so it is sized
+to balance the margins at the two extremes.
+
+**Time step of the transients.** ngspice stepped at the 1 ns print interval through the powered-down part
+of every row, and a 30-row column took 14 minutes at tt. A largest step of 10 ns moved the steering charge by
+0.0003 LSB and brought the column to about 3 minutes.
+
+**Ramp origin taken from VINT.** The first phase figures took the ramp's start from VINT's extrapolated
+line, which includes the step at steer-on and moved the phase by about 0.1 T. The start is now the INT
+switch's gate edge.
 
 **Start-up file.** signoff's start-up file sets `ngbehavior=hsa`, which moves the dark level by 8 mV. Command
 benches write the same setting beside their decks.
