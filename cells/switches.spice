@@ -26,9 +26,4 @@ xr1 VINT RST rmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xr2 rmid RST VRST VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 2 pF settles in 1.5 us with margin
 xr3 rmid RST_B VRST VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; shunt holds the middle at VRST while open
 
-* Wire loads
-Cw1 IUP VSS 5f ; wire load estimate
-Cw2 IDN VSS 5f ; wire load estimate
-Cw3 rmid VSS 1f ; wire load estimate
-
 .ends
