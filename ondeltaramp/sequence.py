@@ -261,22 +261,26 @@ def find_photocurrents(corner, targets):
     coarse, columns = coarse[span], columns[span]
     if np.any(np.diff(columns) >= 0):
         raise measure.MeasureError("the pixel transfer is not monotonic above the targets")
-    currents = np.interp(wanted, columns[::-1], coarse[::-1])
     slope = np.gradient(columns, coarse)
 
-    # refine each row's photocurrent by Newton steps on a column of its own, read at the row's time
+    # Refine each photocurrent by Newton steps on a column of its own. The first row is read at its own
+    # time and every later row at the second row's, since the photodiode's history has settled by then
+    # to within a few hundredths of an LSB.
+    pairs = sorted({(target, min(row, 1)) for target, row in zip(wanted, lit)})
+    goals = np.array([target for target, _ in pairs])
+    currents = np.interp(goals, columns[::-1], coarse[::-1])
     for attempt in range(4):
         print(f"refining the photocurrents, pass {attempt + 1}", file=sys.stderr, flush=True)
-        reached = pixel_transfer(corner, currents, f"fine{attempt}", rows=lit)
-        error = reached - wanted
+        reached = pixel_transfer(corner, currents, f"fine{attempt}", rows=[group for _, group in pairs])
+        error = reached - goals
         if np.all(np.abs(error) < SEARCH_TOLERANCE * NOMINAL_LSB):
             break
         currents = currents - error / np.interp(currents, coarse, slope)
     else:
         raise measure.MeasureError("the photocurrent search did not converge")
     found = [None] * len(targets)
-    for row, current in zip(lit, currents):
-        found[row] = float(current)
+    for row in lit:
+        found[row] = float(currents[pairs.index((targets[row], min(row, 1)))])
     return dark, found
 
 

@@ -21,8 +21,9 @@ is removed. A bright row saturates at 0 and makes the next row a reset row, so i
 
 **Pixel transfer read at the wrong time.** At 85 C a soft reset still depends on how long the photodiode has
 floated since power-up. A transfer run that read every pixel early, or at the first row's time only, placed
-the later rows of a 30-row column 0.11 to 0.16 LSB low at ff_hot. The search now reads each row's pixel at
-that row's own time.
+the later rows of a 30-row column 0.11 to 0.16 LSB low at ff_hot. The search now reads the first row's
+pixel at its own time and every later row's at the second row's time, by which the photodiode's history has
+settled to within a few hundredths of an LSB.
 
 ## Current sources and switches
 
