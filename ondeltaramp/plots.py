@@ -21,7 +21,7 @@ def main(argv=None):
     import matplotlib.pyplot as plt
 
     # Read the run
-    columns = ["col", "vsh", "vint", "vdda", "vddpix", "idda", "iddpix"] + \
+    columns = ["col", "vsh", "vint", "vdda", "vddpix", "idda", "iddpix", "comp_out"] + \
               [f"{name}_l" for name in bench.LOGIC_OUTPUTS]
     waves = read_wrdata(args.run / "sequence.txt", columns)
     events = read_vcd(args.run / "sequence.vcd")
@@ -29,7 +29,7 @@ def main(argv=None):
     print(f"plotting {len(reports)} conversions from {args.run}", file=sys.stderr)
 
     # Draw one panel a row, around its conversion
-    rows = len(sequence.POSITIONS)
+    rows = len(reports)
     figure, axes = plt.subplots(2, rows, figsize=(2.2 * rows, 4.2), sharey="row",
                                 gridspec_kw={"height_ratios": [3, 1]})
     for row in range(rows):
