@@ -57,39 +57,81 @@ conversion that saturated at 0 or 255 or that brought the counts since the last 
 
 ## Results
 
-Every figure comes from a run of the testbench named beside it, on the schematic (transistors with junction
-areas and estimated wire loads), unless it says otherwise. No block is drawn yet.
-
-Figures of `signoff run signoff/channel.toml` as run by `.ci/run` on a clean clone on 2026-12-23
-(schematic). "pending" rows are listed with their reasons in `signoff/pending`.
+Every figure below comes from a `signoff sim` run of the testbench named beside it on 2026-12-23, one
+corner at a time, before the closing run of `.ci/run`. The current sources come from their drawn and
+extracted layout. The comparator, the switches and the other blocks are simulated as schematics
+(transistors with junction areas; the column bias, pixel and sample-and-hold with estimated wire loads).
+The comparator and the switches are drawn, but their layouts miss their own rows, so the channel does not
+use them yet. Their schematics carry no wire loads, since LVS refuses them, so their figures in the channel
+read somewhat better than the drawn blocks will. "pending" rows are listed with their reasons in
+`signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_tt: worst code error of the six-sample sequence | ≤ 1 LSB | 0.054 LSB | | | met |
-| sequence: the same at every corner | ≤ 1 LSB | 0.054 LSB | 0.911 LSB | 1.009 LSB | pending |
-| power: sequence energy per sample plus powered-down current | ≤ 15 µW | 9.24 µW | (8.18 µW) | | met |
-| current_match: worst of 30 mismatch samples | ≤ 1.5 % | 0.90 % | 1.00 % | 0.85 % | met |
-| comparator_delay: 1.6 mV step, 0.2 and 0.6 V, -20/27/85 C | ≤ 5 ns | 3.33 ns | 3.72 ns | 3.00 ns | met on the schematic, layout not drawn |
-| noise at 85 C (estimate from .noise plus kT/C) | ≤ 0.6 mV | 0.636 mV | 0.613 mV | 0.666 mV | pending |
-| standby at 85 C (stretch) | ≤ 200 nA | 2854 nA | 2838 nA | 2919 nA | unmet, stretch |
-| uncounted charge per conversion (project's own row) | ≤ 0.02 LSB | 0.034 LSB | | | pending |
-| clamp after hold (project's own row) | ≤ 0.2 mV | 0.000005 mV | 0.000002 mV | 0.00004 mV | met (pixel bench) |
-| ramp_inl, model_agreement, saving (model) | | | | | model not built |
+| function_tt: worst code error of the six-sample sequence | ≤ 1 LSB | 0.034 LSB | | | met |
+| sequence: the same at every corner | ≤ 1 LSB | 0.034 LSB | not run | placement miss | pending |
+| frame_column: 30 rows after one reset, worst code error | ≤ 1 LSB | 0.032 LSB | 0.044 LSB | placement miss | pending |
+| dark_grey: dark, dark, mid-grey at ff_hot | ≤ 1 LSB | | | 0.168 LSB | met |
+| power: sequence energy per sample plus powered-down current | ≤ 15 µW | 9.56 µW | | | met |
+| current_match on the extracted sources, worst of 30 samples (before the cascode bias PMOS went from 1/10 to 1.2/10) | ≤ 1.5 % | 1.29 % | 1.35 % | 1.43 % | met |
+| noise at 85 C (estimate from .noise plus kT/C) | ≤ 0.6 mV | 0.545 mV | 0.522 mV | 0.580 mV | met |
+| steering_charge: uncounted charge per conversion (project's own row) | ≤ 0.02 LSB | 0.044 LSB | 0.113 LSB | 0.086 LSB | pending |
+| comparator_delay, schematic in the channel | ≤ 5 ns | 2.47 to 3.69 ns over all corners | | | met on the schematic |
+| comparator_delay, extracted (comparator configuration) | ≤ 5 ns | 6.05 to 8.16 ns over all corners | | | pending |
+| switches_charge, extracted (switches configuration) | ≤ 0.008 LSB | 0.130 to 0.155 LSB over all corners | | | pending |
+| isrc_match, extracted sources alone, worst of 30 | ≤ 1.5 % | 1.16 % or less at every corner | | | met |
+| width of each drawn block (isrc, comparator, switches) | ≤ 20 µm | 18.56, 19.29, 11.05 µm | | | met |
+| ramp_inl, model_agreement, saving (model) | | | | | not built |
 | logic_bench, logic_reset, flow rows | | | | | not built |
 
-The standby figure includes the reference diode branches (0.8 µA), the always-on
-output branches of the sources (0.8 µA), the column bias reference (0.25 µA) and the comparator reference
-(1 µA), so it cannot reach 200 nA in a single channel. In an array the references are shared.
+The placement miss at ff_hot means that the bench stopped on its own check: the sampled columns sit 0.11
+to 0.15 LSB below their integer targets there, against 0.1 LSB allowed. The codes of those runs lie within
+0.86 LSB of their ideal codes, but no figure is claimed from them.
 
-At tt the sequence bench measures an LSB of 1.943 mV, a reset level of 0.1799 V, offsets of +0.89 mV (up
-ramps) and +0.71 mV (down ramps) and a comparator-path lag of 5.3 to 5.5 ns. The pixel's dark level is
-0.645 V at tt, 0.404 V at ss_cold and 0.892 V at ff_hot (pixel bench), which bounds the pixel's own span.
-The sources reach their final current 30 to 37 µs after the supplies come up, so the first row must start
-later than that after power-up; the benches start it at 70 µs.
+The noise row is the estimate of the noise bench. The sources' noise is mostly channel noise, and the part
+that both currents share cancels between up and down ramps only as far as it is slow against the time
+between them. With no cancellation at all the sources give 0.66 to 0.67 mV (`source_bound_noise_mv`) and
+the total would be about 0.77 mV at ff_hot.
+
+A still column keeps its code. Over the 30-row column the charge left on Cint against the counter is 0.007
+LSB a conversion at tt, 0.004 at ss_cold and 0.027 at ff_hot (`drift_lsb_per_conversion`, frame bench).
+What the steering bench measures per conversion follows the previous ramp's direction and cancels over the
+zigzag of a still column.
+
+The rounding phase (where a crossing on an integer LSB lands within the clock period at the first
+synchroniser flop) is printed by the sequence benches with its margin to the nearest code threshold:
+
+| corner | phase, up ramps | phase, down ramps | smallest margin |
+|---|---|---|---|
+| tt | 0.448 | 0.398 | 0.40 |
+| ss_cold | 0.654 | 0.584 | 0.35 |
+| ff_hot | 0.349 | 0.314 | 0.31 |
+
+The standby stretch row includes the reference diode branches, the always-on output branches of the
+sources, the column bias reference and the comparator reference, so it cannot reach 200 nA in a single
+channel. In an array the references are shared.
+
+The pixel's dark level is 0.645 V at tt, 0.404 V at ss_cold and 0.892 V at ff_hot (sequence benches), which
+bounds the pixel's own span. The sources settle within 33 µs at tt and 44 µs at ff_hot after the supplies
+come up, so the benches start the first row at 70 µs.
+
+## Floorplan
+
+The channel tiles at a 20 µm pitch. The drawn blocks stand in one column:
+
+| block | width | height |
+|---|---|---|
+| isrc | 18.56 µm | 428.7 µm |
+| comparator | 19.29 µm | 94.7 µm |
+| switches | 10.96 µm | 13.2 µm |
+| Cint, Csh (two 19 x 26 µm MIM units each) | 19.28 µm | about 53 µm each |
+
+The drawn blocks add up to about 537 µm. The column bias, the sample-and-hold switch and the kit cells that
+drive the switches are not drawn yet. Cint and Csh lie on the MIM layer and can sit above the devices.
 
 ![Six rows at tt](docs/sequence_tt.png)
 
-The plot shows COL, VSH and VINT around each conversion of the sequence at tt, with the steering lines and
+The plot shows COL, VSH and VINT around each conversion of the six-sample sequence at tt, with the steering lines and
 the comparator enable below. It is written by `python3 -m ondeltaramp.plots RUN docs/sequence_tt.png` from
 the sequence bench's run folder.
 
