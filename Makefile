@@ -8,12 +8,13 @@ COSIM := build/cosim/ramp_ctrl_cosim.so
 N_MAX := $(shell sed -n 's/^\.param n_max *= *\([0-9]*\).*/\1/p' cells/window.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PICTURE_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RTL := rtl/ramp_ctrl.sv rtl/ramp_ctrl_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CROSSINGS := ff_hot_low ss_hot_low ff_cold_high ss_passives_low ff_passives_high
 
-.PHONY: all venv cosim layout test check sequence crossings clean-build clean
+.PHONY: all venv cosim layout pictures test check sequence crossings clean-build clean
 
 # The benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -49,6 +50,12 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 \
 		|| (cat $*.log; exit 1)
 	test -f $@ || (cat build/layout/$*.log; echo "$< wrote no $@"; exit 1)
+
+# Write the layout pictures of the documentation from the drawn blocks
+pictures: layout
+	for cell in $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)); do \
+	  $(PICTURE_PYTHON) layout/picture.py $$cell || exit 1; \
+	done
 
 test: venv
 	$(PYTHON) -m pytest -q

@@ -1,4 +1,5 @@
-"""Picture of the drawn current sources for docs/isrc_layout.png."""
+"""Pictures of the drawn blocks."""
+
 import os
 import sys
 
@@ -6,17 +7,21 @@ import klayout.db as db
 import klayout.lay as lay
 
 # Paths from the project root
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/isrc.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else "docs/isrc_layout.png"
+cell = sys.argv[1]
+gds = f"build/layout/{cell}.gds"
+png = f"docs/{cell}_layout.png"
 pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
 
-# Lay the tall cell on its side so that the picture stays legible
+# Read the block, and lay a tall one on its side so that the picture stays legible
 print(f"reading {gds}")
 layout = db.Layout()
 layout.read(gds)
 source = layout.top_cell()
+box = source.bbox()
 picture = layout.create_cell("picture")
-picture.insert(db.CellInstArray(source.cell_index(), db.Trans(db.Trans.R90)))
+turn = box.height() > 3 * box.width()
+picture.insert(db.CellInstArray(source.cell_index(), db.Trans(db.Trans.R90 if turn else db.Trans.R0)))
+width, height = (box.height(), box.width()) if turn else (box.width(), box.height())
 
 # Draw with the PDK's layer colours and write the image
 view = lay.LayoutView()
@@ -30,5 +35,6 @@ if os.path.exists(properties):
     view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 2400, 120)
+scale = 1200 / max(width, height)
+view.save_image(png, max(120, round(width * scale)), max(120, round(height * scale)))
 print(f"wrote {png}")

@@ -117,6 +117,8 @@ come up, so the benches start the first row at 70 µs.
 
 ## Floorplan
 
+![Drawn current sources, on their side](docs/isrc_layout.png)
+
 The channel tiles at a 20 µm pitch. The drawn blocks stand in one column:
 
 | block | width | height |
@@ -156,5 +158,6 @@ Run the tests (pytest on the measurement code, then `signoff run` on every confi
 
     make check
 
-`make crossings` runs each block's shortest bench once at the crossings of the supply, temperature and
+`make pictures` redraws the layout pictures in `docs/` from the drawn blocks (it needs a Python with the
+`klayout` module, `$PYTHON_EXE` where set). `make crossings` runs each block's shortest bench once at the crossings of the supply, temperature and
 passive ranges (outside CI) and prints a table of their figures.
