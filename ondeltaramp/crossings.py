@@ -14,7 +14,7 @@ COLUMNS = {
     "steering": ["uncounted_up_lsb", "uncounted_down_lsb"],
     "noise": ["column_noise_mv"],
 }
-SUMMARY = re.compile(r"^\S+ (?P<corner>[\w.]+)(?: at [^:]*)?: (?P<figures>.*=.*)$")
+SUMMARY = re.compile(r"^\S+ (?P<corner>[\w.]+)(?: [^:]*)?: (?P<figures>.*=.*)$")
 
 
 def figures(log):
@@ -26,10 +26,13 @@ def figures(log):
             continue
         for pair in match.group("figures").split(", "):
             name, _, value = pair.partition("=")
+
+            # Keep the value of larger magnitude where a figure was printed more than once
             try:
-                found[name.strip()] = float(value)
+                values = [float(part) for part in value.split("..")]
             except ValueError:
                 continue
+            found[name.strip()] = max(values, key=abs)
     return found
 
 

@@ -103,3 +103,9 @@ def test_crossings_failed_run_has_no_figures(tmp_path):
     log = tmp_path / "steering.ff_hot_low.log"
     log.write_text("Traceback (most recent call last):\nSimulationError: steering exited with 1\n")
     assert figures(log) == {}
+
+
+def test_crossings_line_with_bench_point_and_range(tmp_path):
+    log = tmp_path / "comparator_0.2.ff_hot_low.log"
+    log.write_text("comparator ff_hot_low vcm=0.2: delay_ns=2.2629, pedestal_mv=-0.016861..-0.0041884\n")
+    assert figures(log) == {"delay_ns": 2.2629, "pedestal_mv": -0.016861}

@@ -57,30 +57,31 @@ conversion that saturated at 0 or 255 or that brought the counts since the last 
 
 ## Results
 
-Every figure below comes from a `signoff sim` run of the testbench named beside it on 2026-12-23, one
-corner at a time, before the closing run of `.ci/run`. The current sources come from their drawn and
-extracted layout. The comparator, the switches and the other blocks are simulated as schematics
-(transistors with junction areas; the column bias, pixel and sample-and-hold with estimated wire loads).
-The comparator and the switches are drawn, but their layouts miss their own rows, so the channel does not
-use them yet. Their schematics carry no wire loads, since LVS refuses them, so their figures in the channel
-read somewhat better than the drawn blocks will. "pending" rows are listed with their reasons in
-`signoff/pending`.
+Every figure below comes from `signoff run` on each configuration in `signoff/`, as run by `.ci/run` on a
+clean clone on 2026-12-23 (607 s on 8 cores), unless it names another run. The current sources come from
+their drawn and extracted layout. The comparator, the switches and the other blocks are simulated in the
+channel as schematics (transistors with junction areas; the column bias, pixel and sample-and-hold with
+estimated wire loads). The comparator and the switches are drawn, but their layouts miss their own rows, so
+the channel does not use them yet. Their schematics carry no wire loads, since LVS refuses them, so their
+figures in the channel read better than the drawn blocks will. "pending" rows are listed with their reasons
+in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | function_tt: worst code error of the six-sample sequence | ≤ 1 LSB | 0.034 LSB | | | met |
-| sequence: the same at every corner | ≤ 1 LSB | 0.034 LSB | not run | placement miss | pending |
+| sequence: the same at every corner | ≤ 1 LSB | 0.034 LSB | 0.042 LSB | placement miss | pending |
 | frame_column: 30 rows after one reset, worst code error | ≤ 1 LSB | 0.032 LSB | 0.044 LSB | placement miss | pending |
-| dark_grey: dark, dark, mid-grey at ff_hot | ≤ 1 LSB | | | 0.168 LSB | met |
+| dark_grey: dark, dark, mid-grey at ff_hot | ≤ 1 LSB | | | 0.177 LSB | met |
 | power: sequence energy per sample plus powered-down current | ≤ 15 µW | 9.56 µW | | | met |
-| current_match on the extracted sources, worst of 30 samples (before the cascode bias PMOS went from 1/10 to 1.2/10) | ≤ 1.5 % | 1.29 % | 1.35 % | 1.43 % | met |
+| current_match on the extracted sources, 30 samples at each corner | ≤ 1.5 % | 1.31 % worst of the 90 (ff_hot) | | | met |
 | noise at 85 C (estimate from .noise plus kT/C) | ≤ 0.6 mV | 0.545 mV | 0.522 mV | 0.580 mV | met |
 | steering_charge: uncounted charge per conversion (project's own row) | ≤ 0.02 LSB | 0.044 LSB | 0.113 LSB | 0.086 LSB | pending |
-| comparator_delay, schematic in the channel | ≤ 5 ns | 2.47 to 3.69 ns over all corners | | | met on the schematic |
-| comparator_delay, extracted (comparator configuration) | ≤ 5 ns | 6.05 to 8.16 ns over all corners | | | pending |
+| comparator_delay, schematic in the channel | ≤ 5 ns | 1.87 to 2.80 ns over the 18 points | | | met on the schematic |
+| comparator_delay, extracted (comparator configuration) | ≤ 5 ns | 6.05 to 8.16 ns over the 18 points | | | pending |
 | switches_charge, extracted (switches configuration) | ≤ 0.008 LSB | 0.130 to 0.155 LSB over all corners | | | pending |
-| isrc_match, extracted sources alone, worst of 30 | ≤ 1.5 % | 1.16 % or less at every corner | | | met |
+| isrc_match, extracted sources alone, 30 samples at each corner | ≤ 1.5 % | met at every corner | | | met |
 | width of each drawn block (isrc, comparator, switches) | ≤ 20 µm | 18.56, 19.29, 11.05 µm | | | met |
+| standby at 85 C (stretch) | ≤ 200 nA | 3070 nA | 3047 nA | 3136 nA | unmet, stretch |
 | ramp_inl, model_agreement, saving (model) | | | | | not built |
 | logic_bench, logic_reset, flow rows | | | | | not built |
 
@@ -94,7 +95,8 @@ between them. With no cancellation at all the sources give 0.66 to 0.67 mV (`sou
 the total would be about 0.77 mV at ff_hot.
 
 A still column keeps its code. Over the 30-row column the charge left on Cint against the counter is 0.007
-LSB a conversion at tt, 0.004 at ss_cold and 0.027 at ff_hot (`drift_lsb_per_conversion`, frame bench).
+LSB a conversion at tt, 0.004 at ss_cold and 0.027 at ff_hot (`drift_lsb_per_conversion`, frame bench), and
+the six-sample sequence, which makes more steps of 16 LSB, gives 0.005, 0.008 and 0.008.
 What the steering bench measures per conversion follows the previous ramp's direction and cancels over the
 zigzag of a still column.
 

@@ -169,3 +169,33 @@ switch's gate edge.
 
 **Start-up file.** signoff's start-up file sets `ngbehavior=hsa`, which moves the dark level by 8 mV. Command
 benches write the same setting beside their decks.
+
+## Crossings
+
+`make crossings` ran each block's shortest bench once on the schematic (the current sources too) at the
+crossings of the specification's ranges on 2026-12-23: ff_hot_low (ff, 1.62 V, 85 C), ss_hot_low (ss,
+1.62 V, 85 C), ff_cold_high (ff, 1.98 V, -20 C), ss_passives_low (ss, 1.62 V, -20 C, res and cap low) and
+ff_passives_high (ff, 1.98 V, 85 C, res and cap high). No block stopped working. The noise stays under
+0.6 mV and the comparator under 2.9 ns everywhere. The steering bench's down conversions leave 0.208 LSB at
+ff_passives_high, the most of any corner, so the 30-row column must be run there (listed in
+`signoff/pending`).
+
+| bench | figure | ff_cold_high | ff_hot_low | ff_passives_high | ss_hot_low | ss_passives_low |
+|---|---|---|---|---|---|---|
+| pixel | dark_v | 0.7758 | 0.6031 | 0.8883 | 0.5168 | 0.4042 |
+| pixel | pedestal_mv | -0.05156 | -0.01686 | -0.03021 | -0.02152 | -0.02571 |
+| currents | match_pct | 0.1646 | 0.4613 | 0.4648 | 0.4804 | 0.1727 |
+| currents | iup_bow_pct | 0.01089 | 0.007572 | 0.0066 | 0.007866 | 0.01304 |
+| currents | idn_bow_pct | 0.1508 | 0.4621 | 0.4662 | 0.476 | 0.15 |
+| comparator_0.2 | delay_ns | 1.884 | 2.263 | 2.197 | 2.639 | 2.419 |
+| comparator_0.2 | lag_up_ns | 1.448 | 1.648 | 1.545 | 2.34 | 2.634 |
+| comparator_0.2 | lag_down_ns | 1.52 | 1.718 | 1.62 | 2.469 | 2.695 |
+| comparator_0.2 | offset_mv | 0.3023 | -0.6365 | 0.5592 | -1.299 | -1.036 |
+| comparator_0.6 | delay_ns | 1.986 | 2.381 | 2.294 | 2.788 | 2.653 |
+| comparator_0.6 | lag_up_ns | 1.515 | 1.727 | 1.609 | 2.456 | 2.825 |
+| comparator_0.6 | lag_down_ns | 1.595 | 1.805 | 1.691 | 2.595 | 2.895 |
+| comparator_0.6 | offset_mv | 0.3207 | -0.6171 | 0.5715 | -1.286 | -1.039 |
+| steering | uncounted_up_lsb | -0.00774 | -0.00745 | 0.00461 | -0.00715 | -0.02236 |
+| steering | uncounted_down_lsb | 0.02655 | 0.07097 | 0.208 | 0.07481 | -0.03195 |
+| noise | column_noise_mv | 0.5037 | 0.5872 | 0.5791 | 0.5246 | 0.4639 |
+0 figures missing
