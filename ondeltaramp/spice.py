@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -68,18 +69,23 @@ def run(deck_text, name, folder, timeout=3600):
 
     # Pass on the logic's progress lines while the run goes on
     # Line buffering lets them through as they come rather than at the end.
+    # A timer ends a run that overstays, because reading its output would otherwise wait for ever.
     lines = []
     with subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True) as process:
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
         try:
             for line in process.stdout:
                 lines.append(line)
                 if line.startswith(PROGRESS):
                     print(f"  {name}: {line[len(PROGRESS):].strip()}", file=sys.stderr, flush=True)
-            process.wait(timeout=timeout)
-        except subprocess.TimeoutExpired as error:
-            process.kill()
-            raise SimulationError(f"{name} timed out after {timeout} s") from error
+            process.wait()
+        finally:
+            expired = not timer.is_alive()
+            timer.cancel()
+    if expired:
+        raise SimulationError(f"{name} timed out after {timeout} s")
     output = "".join(lines)
     log.write_text(output)
     if process.returncode != 0:
