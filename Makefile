@@ -6,6 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 COSIM := build/cosim/ramp_ctrl_cosim.so
 N_MAX := $(shell sed -n 's/^\.param n_max *= *\([0-9]*\).*/\1/p' cells/window.spice)
+C_MAX := $(shell sed -n 's/^\.param c_max *= *\([0-9]*\).*/\1/p' cells/window.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PICTURE_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -35,9 +36,10 @@ cosim: $(COSIM)
 # vlnggen names its library after the first .v file; with .sv sources it writes ".so"
 $(COSIM): $(RTL) cells/window.spice
 	test -n "$(N_MAX)" || (echo "no n_max in cells/window.spice"; exit 1)
+	test -n "$(C_MAX)" || (echo "no c_max in cells/window.spice"; exit 1)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen -- --top-module ramp_ctrl_cosim -Wall -Wno-DECLFILENAME \
-		-GN_MAX=$(N_MAX) \
+		-GN_MAX=$(N_MAX) -GC_MAX=$(C_MAX) \
 		$(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	mv build/cosim/.so $@
 
@@ -83,6 +85,9 @@ crossings: venv cosim
 	      > build/crossings/comparator_$$vcm.$$corner.log 2>&1 || echo "comparator failed at $$corner, $$vcm V"; \
 	  done; \
 	done
+	echo "frame at ff_passives_high"
+	signoff sim crossings/crossings.toml frame --corner ff_passives_high \
+	  > build/crossings/frame.ff_passives_high.log 2>&1 || echo "frame failed at ff_passives_high"
 	$(PYTHON) -m ondeltaramp.crossings build/crossings
 
 clean-build:

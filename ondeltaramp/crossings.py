@@ -13,6 +13,7 @@ COLUMNS = {
     "comparator_0.6": ["delay_ns", "lag_up_ns", "lag_down_ns", "offset_mv"],
     "steering": ["uncounted_up_lsb", "uncounted_down_lsb"],
     "noise": ["column_noise_mv"],
+    "frame": ["code_error_lsb", "drift_lsb_per_conversion"],
 }
 SUMMARY = re.compile(r"^\S+ (?P<corner>[\w.]+)(?: [^:]*)?: (?P<figures>.*=.*)$")
 
@@ -51,10 +52,15 @@ def main(argv=None):
     failed = 0
     for bench, names in COLUMNS.items():
         runs = {corner: args.folder / f"{bench}.{corner}.log" for corner in corners}
-        values = {corner: figures(path) if path.exists() else {} for corner, path in runs.items()}
+        values = {corner: figures(path) if path.exists() else None for corner, path in runs.items()}
         for name in names:
             cells = []
             for corner in corners:
+
+                # Leave a bench that the target does not run at a crossing as not run
+                if values[corner] is None:
+                    cells.append("not run")
+                    continue
                 value = values[corner].get(name)
                 cells.append("failed" if value is None else f"{value:.4g}")
                 failed += value is None

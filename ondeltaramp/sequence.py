@@ -37,6 +37,10 @@ SIGN_CLOCK = 162
 STEERING_GATE = {"up": "xchannel.xintegrator.up_int", "down": "xchannel.xintegrator.dn_int"}
 
 
+class SequenceError(RuntimeError):
+    """A check of the sequence bench failed."""
+
+
 def row_start(row):
     return FIRST_ROW + row * bench.ROW
 
@@ -141,7 +145,7 @@ def row_events(start, up=0, down=0, reset=True):
     return events, stop
 
 
-def trip(corner, direction, mode):
+def trip(corner, direction, mode, level=OFFSET_LEVEL):
     """VINT at the comparator's flip on a ramp that starts at the sign clock, as in a conversion.
 
     The ramp comes from a bench current ("fast" at the conversion's rate, "slow" at a quarter of it) or
@@ -163,12 +167,12 @@ def trip(corner, direction, mode):
     extra = ""
     if not steer:
         points = [(0, 0), (ramp_start, 0), (ramp_start + 0.1e-9, sign * amps), (stop, sign * amps)]
-        extra = "Iramp 0 vint pwl(" + " ".join(f"{time:.9e} {level:.6e}" for time, level in points) + ")\n"
-    tag = f"offset_{direction}_{mode}"
+        extra = "Iramp 0 vint pwl(" + " ".join(f"{time:.9e} {value:.6e}" for time, value in points) + ")\n"
+    tag = f"offset_{direction}_{mode}" + ("" if level == OFFSET_LEVEL else f"_{level * 1e3:.0f}mv")
     gate = STEERING_GATE[direction]
-    waves = channel_stimulus(corner, tag, events, [(0.0, OFFSET_LEVEL)], extra,
+    waves = channel_stimulus(corner, tag, events, [(0.0, level)], extra,
                              ["v(col)", "v(vint)", "v(comp_out)", f"v({gate})"], stop,
-                             reset_level=OFFSET_LEVEL - sign * OFFSET_SPAN)
+                             reset_level=level - sign * OFFSET_SPAN)
     before = waves.at("vint", ramp_start - 2e-9)
     kick = before - waves.at("vint", wake - 5e-9)
     during = (waves.time > ramp_start) & (waves.time < stop - 25e-9)
@@ -176,8 +180,8 @@ def trip(corner, direction, mode):
                               rising=(direction == "down"))
     if flips.size != 1:
         raise measure.MeasureError(f"{tag} gave {flips.size} flips")
-    level = waves.at("vint", flips[0])
-    rate = (level - waves.at("vint", flips[0] - 20e-9)) / 20e-9
+    tripped = waves.at("vint", flips[0])
+    rate = (tripped - waves.at("vint", flips[0] - 20e-9)) / 20e-9
 
     # Time the ramp from the INT switch's gate, not from VINT, whose step at steer-on belongs to the LSB
     closing = measure.crossings(waves.time, waves[gate], 0.5 * corner.vddd, rising=True)
@@ -186,10 +190,10 @@ def trip(corner, direction, mode):
         raise measure.MeasureError(f"{tag}: the INT switch never closed")
     origin = closing[0] - (ramp_start - LOGIC_DELAY) if steer else float("nan")
     column = waves.at("col", column_time(start))
-    return level - kick - column, rate, kick, origin
+    return tripped - kick - column, rate, kick, origin
 
 
-def offset(corner, direction):
+def offset(corner, direction, level=OFFSET_LEVEL, lag=None):
     """Offset, lag and rounding phase of the channel for one ramp direction.
 
     VINT floats on Cint as in a conversion, so the comparator's wake-up kick lands on both inputs. The
@@ -201,12 +205,14 @@ def offset(corner, direction):
     The phase is where a crossing on an integer LSB lands within the clock period at the
     synchroniser's first flop: the delay from the sign clock's edge to the ramp's origin (with the
     logic's own output delay), plus the lag, plus the input bridge. A sample on an integer LSB lies
-    half-way between two codes' thresholds when the phase is half a period.
+    half-way between two codes' thresholds when the phase is half a period. A lag that is given is
+    taken instead of measured, for further column levels.
     """
-    fast, fast_rate, _, _ = trip(corner, direction, "fast")
-    slow, slow_rate, _, _ = trip(corner, direction, "slow")
-    lag = (fast - slow) / (fast_rate - slow_rate)
-    steered, steered_rate, kick, origin = trip(corner, direction, "steer")
+    if lag is None:
+        fast, fast_rate, _, _ = trip(corner, direction, "fast", level)
+        slow, slow_rate, _, _ = trip(corner, direction, "slow", level)
+        lag = (fast - slow) / (fast_rate - slow_rate)
+    steered, steered_rate, kick, origin = trip(corner, direction, "steer", level)
     delay = origin - LOGIC_DELAY + COSIM_DELAY + lag + BRIDGE_DELAY
     return steered - steered_rate * lag, lag, kick, delay / bench.CLOCK
 
@@ -245,7 +251,7 @@ def find_photocurrents(corner, targets):
 
     targets holds one column voltage a row, or None for a dark row. Returns the dark level and one
     photocurrent a row (None for a dark row), or None in place of the list when a target lies above
-    the dark level.
+    the dark level. The third item holds each row's transfer slope in volts per ampere.
     """
     coarse = np.linspace(0.0, 6e-9, 13)
     columns = pixel_transfer(corner, coarse, "coarse")
@@ -253,7 +259,7 @@ def find_photocurrents(corner, targets):
     lit = [row for row, target in enumerate(targets) if target is not None]
     wanted = np.array([targets[row] for row in lit])
     if np.any(wanted > dark):
-        return dark, None
+        return dark, None, None
     below = np.nonzero(columns < wanted.min())[0]
     if below.size == 0:
         raise measure.MeasureError("a target lies below the coarse photocurrent sweep")
@@ -279,9 +285,12 @@ def find_photocurrents(corner, targets):
     else:
         raise measure.MeasureError("the photocurrent search did not converge")
     found = [None] * len(targets)
+    slopes = [None] * len(targets)
     for row in lit:
-        found[row] = float(currents[pairs.index((targets[row], min(row, 1)))])
-    return dark, found
+        current = float(currents[pairs.index((targets[row], min(row, 1)))])
+        found[row] = current
+        slopes[row] = float(np.interp(current, coarse, slope))
+    return dark, found, slopes
 
 
 def main_run(corner, photocurrents, tag="sequence"):
@@ -366,16 +375,11 @@ def drift(codes, directions, volts, reset_level, lsb):
     return slope, error
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Convert a sequence of pixels on the whole channel.")
-    parser.add_argument("case", type=Path, help="file of sample positions, one a row")
-    parser.add_argument("--calibrate-only", action="store_true",
-                        help="stop after the LSB, offsets and rounding phases")
-    args = parser.parse_args(argv)
-    positions = read_case(args.case)
-    corner = spice.Corner.from_environment()
-    print(f"{len(positions)} rows of {args.case.name} at {corner.name}", file=sys.stderr, flush=True)
+def run(corner, positions, calibrate_only=False):
+    """Convert a case on the whole channel and print its figures; returns what a caller needs.
 
+    A bench check that fails raises SequenceError with the reason.
+    """
     # Measure LSB, reset level, offset and rounding phase at this corner
     print("measuring the integrator transfer", file=sys.stderr, flush=True)
     lsb, reset_level, residual = integrator_transfer(corner)
@@ -393,33 +397,48 @@ def main(argv=None):
         print(f"phase_{direction} = {phase:.3f}")
         print(f"phase_margin_{direction} = {0.5 - abs(phase - 0.5):.3f}")
         if code_correction(periods) != CODE_CORRECTION:
-            print(f"{direction} ramps need a code correction of {code_correction(periods)}, "
-                  f"the logic applies {CODE_CORRECTION}", file=sys.stderr)
-            return 1
+            raise SequenceError(f"{direction} ramps need a code correction of {code_correction(periods)}, "
+                                f"the logic applies {CODE_CORRECTION}")
     channel_offset = 0.5 * (offsets["up"] + offsets["down"])
-    if args.calibrate_only:
-        return 0
+    if calibrate_only:
+        return None
 
     # Set the pixels on integer positions
     print("searching the photocurrents", file=sys.stderr, flush=True)
     targets = [None if position == DARK else reset_level - channel_offset + position * lsb
                for position in positions]
-    dark, photocurrents = find_photocurrents(corner, targets)
+    dark, photocurrents, slopes = find_photocurrents(corner, targets)
     print(f"dark_v = {dark:.4f}")
     if photocurrents is None:
-        print(f"a target lies above the pixel's dark level ({dark:.4f} V)", file=sys.stderr)
-        return 1
+        raise SequenceError(f"a target lies above the pixel's dark level ({dark:.4f} V)")
 
-    # Run the rows
-    print(f"converting {len(positions)} rows", file=sys.stderr, flush=True)
-    waves, events = main_run(corner, photocurrents)
+    # Convert the rows, then correct the photocurrents once on the whole channel's own columns. The
+    # sources dump into the column until the hold, which the pixel transfer run leaves out; at 85 C
+    # that moves the column by a tenth of an LSB.
+    checked = [row for row, position in enumerate(positions)
+               if position != DARK and (row == 0 or positions[row - 1] != DARK)]
+    for attempt in range(2):
+        print(f"converting {len(positions)} rows, pass {attempt + 1}", file=sys.stderr, flush=True)
+        waves, events = main_run(corner, photocurrents)
+        columns = waves.at("col", np.array([column_time(row_start(row)) for row in range(len(positions))]))
+        placed = measure.ideal_code(columns, channel_offset, reset_level, lsb)
+        misses = [row + 1 for row in checked if abs(placed[row] - positions[row]) > TARGET_TOLERANCE]
+        if not misses:
+            break
+        print(f"rows {misses} are off their integer positions by more than {TARGET_TOLERANCE} LSB",
+              file=sys.stderr, flush=True)
+        for row in checked:
+            error = (placed[row] - positions[row]) * lsb
+            photocurrents[row] -= error / slopes[row]
+    else:
+        raise SequenceError(f"rows {misses} stay off their integer positions after the correction")
+
     reports = measure.conversions(events)
     codes = []
     for row in range(len(positions)):
         start, end = row_start(row), row_start(row) + bench.ROW
         found = [code for time, code in reports if start <= time < end]
         codes.append(found[0] if len(found) == 1 else None)
-    columns = waves.at("col", np.array([column_time(row_start(row)) for row in range(len(positions))]))
     directions = [ramp_direction(events, row) for row in range(len(positions))]
     ideal = np.array([np.clip(measure.ideal_code(column, offsets[direction or "up"], reset_level, lsb), 0, 255)
                       for column, direction in zip(columns, directions)])
@@ -442,23 +461,28 @@ def main(argv=None):
                          waves.at("vint", settled), reset_level, lsb)
         print(f"drift_lsb_per_conversion = {slope:.5f}")
 
-    # Check the placement of every lit row but one that follows a dark row. Its column falls from the
-    # dark level onto a held sample and couples into the floating photodiode, which the pixel transfer
-    # run, with one row a column, does not reproduce. Its ideal code still comes from its own column.
-    placed = measure.ideal_code(columns, channel_offset, reset_level, lsb)
-    misses = [row + 1 for row, position in enumerate(positions)
-              if position != DARK and (row == 0 or positions[row - 1] != DARK)
-              and abs(placed[row] - position) > TARGET_TOLERANCE]
-    if misses:
-        print(f"rows {misses} are off their integer positions by more than {TARGET_TOLERANCE} LSB",
-              file=sys.stderr)
-        return 1
     if any(code is None for code in codes):
-        print("a code is missing", file=sys.stderr)
-        return 1
+        raise SequenceError("a code is missing")
     print(f"code_error_lsb = {measure.code_error(codes, ideal):.4f}")
-    return 0
+    return {"codes": codes, "columns": columns, "directions": directions, "ideal": ideal}
 
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Convert a sequence of pixels on the whole channel.")
+    parser.add_argument("case", type=Path, help="file of sample positions, one a row")
+    parser.add_argument("--calibrate-only", action="store_true",
+                        help="stop after the LSB, offsets and rounding phases")
+    args = parser.parse_args(argv)
+    positions = read_case(args.case)
+    corner = spice.Corner.from_environment()
+    print(f"{len(positions)} rows of {args.case.name} at {corner.name}", file=sys.stderr, flush=True)
+    try:
+        run(corner, positions, args.calibrate_only)
+    except SequenceError as error:
+        print(error, file=sys.stderr)
+        return 1
+    return 0
 
 if __name__ == "__main__":
     sys.exit(main())

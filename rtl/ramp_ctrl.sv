@@ -7,6 +7,7 @@ module ramp_ctrl #(
     parameter int SYNC_STAGES = 2,
     parameter int LAG_CLOCKS = 1,
     parameter int N_MAX = 512,
+    parameter int C_MAX = 8,
     parameter int T_RST_OPEN = 148,
     parameter int T_HOLD = 150,
     parameter int T_WAKE = 151,
@@ -44,6 +45,7 @@ module ramp_ctrl #(
   logic [7:0]   state;
   logic [8:0]   ramp_count;
   logic [9:0]   counts_since_reset;
+  logic [7:0]   conversions_since_reset;
   logic         direction_up;
   logic         reset_pending;
   logic         reset_row;
@@ -73,6 +75,7 @@ module ramp_ctrl #(
       state <= '0;
       ramp_count <= '0;
       counts_since_reset <= '0;
+      conversions_since_reset <= '0;
       direction_up <= 1'b1;
       reset_pending <= 1'b1;
       reset_row <= 1'b0;
@@ -112,6 +115,7 @@ module ramp_ctrl #(
               if (reset_row) begin
                 state <= '0;
                 counts_since_reset <= '0;
+                conversions_since_reset <= '0;
               end
             end
             if (clock_count == 10'(T_HOLD)) sh <= 1'b0;
@@ -155,9 +159,12 @@ module ramp_ctrl #(
               code <= (state == 8'd0) ? 8'd0 : ((state <= 8'(255 - K)) ? state + 8'(K) : 8'd255);
             counts_since_reset <= (counts_since_reset + 10'(ramp_count) > 10'(N_MAX))
                 ? 10'(N_MAX + 1) : counts_since_reset + 10'(ramp_count);
-            // Reset the integrator next row after saturation or a long run of counts
+            if (conversions_since_reset < 8'(C_MAX))
+              conversions_since_reset <= conversions_since_reset + 8'd1;
+            // Reset the integrator next row after saturation, a long run of counts or C_MAX conversions
             if (state == 8'd0 || state == 8'd255 ||
-                counts_since_reset + 10'(ramp_count) > 10'(N_MAX))
+                counts_since_reset + 10'(ramp_count) > 10'(N_MAX) ||
+                conversions_since_reset + 8'd1 >= 8'(C_MAX))
               reset_pending <= 1'b1;
             phase <= POWER_DOWN;
           end

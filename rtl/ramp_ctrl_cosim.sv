@@ -4,7 +4,8 @@
 // reorders separate ports. The first node of a d_cosim port list is the most
 // significant bit, so the concatenations below read in netlist order.
 module ramp_ctrl_cosim #(
-    parameter int N_MAX = 512
+    parameter int N_MAX = 512,
+    parameter int C_MAX = 8
 ) (
     input  logic [4:0]  in_bits,
     output logic [15:0] out_bits
@@ -17,7 +18,7 @@ module ramp_ctrl_cosim #(
   assign {clk, rst_n, row_start, frame_start, comp} = in_bits;
   assign out_bits = {sh, cmp_en, src_en, col_en, up, dn, int_rst, code, valid};
 
-  ramp_ctrl #(.N_MAX(N_MAX)) control (.*);
+  ramp_ctrl #(.N_MAX(N_MAX), .C_MAX(C_MAX)) control (.*);
 
   // Report each code as the transient reaches it
   always_ff @(posedge clk) if (valid) $display("logic: code %0d", code);
