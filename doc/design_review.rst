@@ -49,7 +49,7 @@ Serious cases
      - Steering back to the dump on the stop edge, power-down two clocks later. Hold at clock 150, clamp
        and comparator at 151. The sources leave their idle rail for the column at clock 0, so no source
        wakes on the hold's edge.
-     - rtl/ramp_ctrl.sv; sequence waveforms in docs/; the logic bench is not built yet
+     - rtl/ramp_ctrl.sv; sequence waveforms in doc/; the logic bench is not built yet
    * - R6
      - Make-before-break steering joined COL to Cint on every edge.
      - serious

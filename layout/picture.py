@@ -9,7 +9,7 @@ import klayout.lay as lay
 # Paths from the project root
 cell = sys.argv[1]
 gds = f"build/layout/{cell}.gds"
-png = f"docs/{cell}_layout.png"
+png = f"doc/{cell}_layout.png"
 pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 # Read the block, and lay a tall one on its side so that the picture stays legible

@@ -446,6 +446,7 @@ def run(corner, positions, calibrate_only=False):
     for row, (code, target) in enumerate(zip(codes, ideal)):
         print(f"code_{row + 1} = {code if code is not None else -1}")
         print(f"ideal_{row + 1} = {target:.3f}")
+        print(f"column_{row + 1}_v = {columns[row]:.6f}")
     power = measure.average_power(waves.time, [(waves["vdda"], -waves["idda"]),
                                                (waves["vddpix"], -waves["iddpix"])],
                                   row_start(0), row_start(len(positions)))

@@ -119,7 +119,7 @@ come up, so the benches start the first row at 70 µs.
 
 ## Floorplan
 
-![Drawn current sources, on their side](docs/isrc_layout.png)
+![Drawn current sources, on their side](doc/isrc_layout.png)
 
 The channel tiles at a 20 µm pitch. The drawn blocks stand in one column:
 
@@ -133,10 +133,10 @@ The channel tiles at a 20 µm pitch. The drawn blocks stand in one column:
 The drawn blocks add up to about 537 µm. The column bias, the sample-and-hold switch and the kit cells that
 drive the switches are not drawn yet. Cint and Csh lie on the MIM layer and can sit above the devices.
 
-![Six rows at tt](docs/sequence_tt.png)
+![Six rows at tt](doc/sequence_tt.png)
 
 The plot shows COL, VSH and VINT around each conversion of the six-sample sequence at tt, with the steering lines and
-the comparator enable below. It is written by `python3 -m ondeltaramp.plots RUN docs/sequence_tt.png` from
+the comparator enable below. It is written by `python3 -m ondeltaramp.plots RUN doc/sequence_tt.png` from
 the sequence bench's run folder.
 
 ## Running it
@@ -160,6 +160,6 @@ Run the tests (pytest on the measurement code, then `signoff run` on every confi
 
     make check
 
-`make pictures` redraws the layout pictures in `docs/` from the drawn blocks (it needs a Python with the
+`make pictures` redraws the layout pictures in `doc/` from the drawn blocks (it needs a Python with the
 `klayout` module, `$PYTHON_EXE` where set). `make crossings` runs each block's shortest bench once at the crossings of the supply, temperature and
 passive ranges (outside CI) and prints a table of their figures.
