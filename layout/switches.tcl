@@ -24,11 +24,11 @@ proc device {kind w l nf} {
     return $made
 }
 
-# Place a device cell with its centre at x y, mirrored left to right when asked
-proc place {cell name x y {flip 0}} {
+# Place a device cell with its centre at x y, mirrored left to right or top to bottom when asked
+proc place {cell name x y {flip ""}} {
     box 0 0 0 0
-    if {$flip} {
-        getcell $cell h child 0 0 parent [u $x] [u $y]
+    if {$flip ne ""} {
+        getcell $cell $flip child 0 0 parent [u $x] [u $y]
     } else {
         getcell $cell child 0 0 parent [u $x] [u $y]
     }
@@ -75,25 +75,27 @@ proc ring {diff cont x1 y1 x2 y2} {
 
 # Device cells
 set steer [device nfet_01v8_lvt 0.44 0.2 3]
-set dump [device nfet_01v8_lvt 0.43 0.2 2]
+set dump [device nfet_01v8_lvt 0.43 0.2 3]
 set idle [device nfet_01v8 0.42 0.15 2]
 set reset [device nfet_01v8 0.42 0.15 3]
 
-# Floorplan: the up half left of the centre line, the down half mirrored on the right, reset and idle on the line
+# Floorplan: the up half left of the centre line, the down half mirrored on the right, reset and idle on the
+# line. From the top: reset, INT row, DUMP row, idle, so that VINT stays above the INT row and COL below the
+# DUMP row, with the sources between them.
 set cx 5.6
-set offset 2.0
-set ytop 13.2
-set ya 11.2
-set yb 8.6
-set yd 4.8
+set offset 2.4
+set yr 11.4
+set ya 8.4
+set yb 5.4
 set yc 2.2
+set ytop 13.4
 
-# Offsets from the centre line, outward on each side
-set offiup 3.8
-set offdump 3.0
-set offgate 4.4
+# Offsets from the centre line: the source tracks inside the devices, the gate pins outside
+set offiup 1.0
+set offgate 4.6
 
-# Position in a half: side -1 is up on the left, +1 is down on the right; lx is the device's own coordinate
+# Position in a half: side -1 is up on the left, +1 is down on the right; lx is the device's own coordinate,
+# positive towards the centre line
 proc hx {side lx} {
     global cx offset
     return [expr {$cx + $side * ($offset - $lx)}]
@@ -103,57 +105,71 @@ proc ox {side off} {
     return [expr {$cx + $side * $off}]
 }
 
+# VSS line across the block, tied to the ring at both ends
+proc vssline {y} {
+    global cx
+    hwire m2 $y 0.37 [expr {2 * $cx - 0.37}]
+    via1 0.37 $y
+    via1 [expr {2 * $cx - 0.37}] $y
+}
+
 # Ring tied to VSS
 ring psd psc 0.2 0.2 [expr {2 * $cx - 0.2}] $ytop
 
-foreach side {-1 1} half {up dn} {
-    set flip [expr {$side > 0}]
+# Draw one steering switch: source, gate, middle, middle gate, middle, gate, source. The source strips go to
+# a metal3 bar into the source track, the middle strips to metal2 lines towards the centre line (below, and
+# above when asked), and the gates, joined below, to a metal2 line away from it.
+proc steering {name cell side y middle} {
+    global cx offiup offgate
+    place $cell $name [hx $side 0] $y [expr {$side > 0 ? "h" : ""}]
 
-    # INT switch and its dummy: source, INT, VINT, dummy, VINT, INT, source
-    place $steer ${half}_int [hx $side 0] $ya $flip
-
-    # Join the VINT strips across the dummy
-    rect m1 [hx $side -0.36] [expr {$ya - 0.16}] [hx $side 0.36] [expr {$ya + 0.16}]
-    via1 [hx $side 0] $ya
-    hwire m2 $ya [hx $side 0] $cx
-
-    # Lift both source strips to a metal 2 bar out to the source track
+    # Sources
     foreach lx {-0.735 0.735} {
-        vwire m1 [hx $side $lx] [expr {$ya + 0.2}] [expr {$ya + 1.36}] 0.23
-        via1 [hx $side $lx] [expr {$ya + 1.2}]
+        stack12 [hx $side $lx] $y
     }
-    hwire m2 [expr {$ya + 1.2}] [ox $side $offiup] [hx $side 0.735]
-    via2 [ox $side $offiup] [expr {$ya + 1.2}]
+    hwire m3 $y [hx $side -0.735] [ox $side $offiup] 0.34
 
-    # Dummy gate out above, INT gates joined below
-    via1 [hx $side 0] [expr {$ya + 0.6}]
-    hwire m2 [expr {$ya + 0.6}] [ox $side $offgate] [hx $side 0]
-    rect m1 [hx $side -0.635] [expr {$ya - 0.61}] [hx $side 0.635] [expr {$ya - 0.38}]
-    via1 [hx $side -0.49] [expr {$ya - 0.6}]
-    hwire m2 [expr {$ya - 0.6}] [ox $side $offgate] [hx $side -0.49]
+    # Middle strips
+    rect m1 [hx $side -0.36] [expr {$y - 0.16}] [hx $side 0.36] [expr {$y + 0.16}]
+    via1 [hx $side 0] $y
+    foreach direction $middle {
+        vwire m2 [hx $side 0] $y [expr {$y + $direction * 1.2}]
+        hwire m2 [expr {$y + $direction * 1.2}] [hx $side 0] $cx
+    }
 
-    # DUMP switch: source, DUMP, COL, DUMP, source
-    place $dump ${half}_dump [hx $side 0] $yb $flip
-    via1 [hx $side 0] $yb
-    hwire m2 $yb [hx $side 0] $cx
+    # The middle net covers the gate joiner, so that the source bar sees only the gate ends
+    rect m2 [hx $side -1.0] [expr {$y - 0.35}] [hx $side 1.0] [expr {$y - 0.9}]
 
-    # Source strips: the outer one up, the inner one down
-    vwire m1 [hx $side -0.49] [expr {$yb + 0.2}] [expr {$yb + 1.36}] 0.23
-    via1 [hx $side -0.49] [expr {$yb + 1.2}]
-    hwire m2 [expr {$yb + 1.2}] [ox $side $offiup] [hx $side -0.49]
-    via2 [ox $side $offiup] [expr {$yb + 1.2}]
-    vwire m1 [hx $side 0.49] [expr {$yb - 1.36}] [expr {$yb - 0.2}] 0.23
-    via1 [hx $side 0.49] [expr {$yb - 1.2}]
-    hwire m2 [expr {$yb - 1.2}] [ox $side $offiup] [hx $side 0.49]
-    via2 [ox $side $offiup] [expr {$yb - 1.2}]
-
-    # DUMP gates, one contacted above and one below, joined outside the device
-    via1 [hx $side 0.245] [expr {$yb + 0.6}]
-    hwire m2 [expr {$yb + 0.6}] [ox $side $offdump] [hx $side 0.245]
-    via1 [hx $side -0.245] [expr {$yb - 0.6}]
-    hwire m2 [expr {$yb - 0.6}] [ox $side $offdump] [hx $side -0.245]
-    vwire m2 [ox $side $offdump] [expr {$yb - 0.76}] [expr {$yb + 0.76}]
+    # Gates
+    rect m1 [hx $side -0.635] [expr {$y - 0.61}] [hx $side 0.635] [expr {$y - 0.38}]
+    vwire m1 [hx $side -0.49] [expr {$y - 1.36}] [expr {$y - 0.38}] 0.23
+    via1 [hx $side -0.49] [expr {$y - 1.2}]
+    hwire m2 [expr {$y - 1.2}] [ox $side $offgate] [hx $side -0.49]
 }
+
+# The source node carries every gate edge that reaches it while it is cut off from COL onto Cint. INT and
+# DUMP are therefore drawn alike, each gate line faces only its own source, and the dummy gate runs under VINT
+# and above VSS, out of sight of the source.
+foreach side {-1 1} half {up dn} {
+    steering ${half}_int $steer $side $ya {-1 1}
+    steering ${half}_dump $dump $side $yb -1
+
+    # Dummy gate up on metal1 under the VINT line, then out above it
+    rect m1 [hx $side -0.145] [expr {$ya + 0.375}] [hx $side 0.145] [expr {$ya + 1.96}]
+    via1 [hx $side 0] [expr {$ya + 1.8}]
+    hwire m2 [expr {$ya + 1.8}] [ox $side $offgate] [hx $side 0]
+
+    # VSS beside the VINT line, out to the ring
+    hwire m2 [expr {$ya + 1.2}] [ox $side [expr {$cx - 0.37}]] [hx $side -0.35]
+    via1 [ox $side [expr {$cx - 0.37}]] [expr {$ya + 1.2}]
+
+    # Tied-off middle finger of DUMP up to the VSS line
+    rect m1 [hx $side -0.145] [expr {$yb + 0.375}] [hx $side 0.145] [expr {$yb + 1.36}]
+    via1 [hx $side 0] [expr {$yb + 1.2}]
+}
+
+# VSS line between the INT gate lines and the DUMP sources
+vssline [expr {$yb + 1.2}]
 
 # Idle switches share the VRST strip: IUP, IDLE, VRST, IDLE, IDN
 place $idle idle $cx $yc
@@ -174,38 +190,34 @@ hwire m2 [expr {$yc + 0.6}] [expr {$cx + 0.24}] [expr {$cx + 1.46}]
 hwire m2 [expr {$yc - 0.6}] [expr {$cx - 0.24}] [expr {$cx + 1.46}]
 vwire m2 [expr {$cx + 1.3}] [expr {$yc - 0.6}] [expr {$yc + 0.6}]
 
-# Reset T-switch: VINT, RST, rmid, RST_B, VRST, RST, rmid
+# Reset T-switch, upside down: VINT, RST, rmid, RST_B, VRST, RST, rmid
 set xr [expr {$cx - 0.24}]
-place $reset reset $xr $yd
-rect m1 [expr {$xr - 0.625}] [expr {$yd - 0.6}] [expr {$xr + 0.625}] [expr {$yd - 0.37}]
-via1 $xr [expr {$yd + 0.6}]
-hwire m2 [expr {$yd + 0.6}] $xr [expr {$cx + 1.46}]
+place $reset reset $xr $yr v
+rect m1 [expr {$xr - 0.625}] [expr {$yr + 0.37}] [expr {$xr + 0.625}] [expr {$yr + 0.6}]
+via1 $xr [expr {$yr - 0.6}]
+hwire m2 [expr {$yr - 0.6}] $xr [expr {$cx + 1.46}]
 
-# Middle node: inner strip out to the left and over the top to the outer strip
-via1 [expr {$cx - 0.48}] $yd
-hwire m2 $yd [expr {$cx - 1.76}] [expr {$cx - 0.48}]
-vwire m2 [expr {$cx - 1.6}] $yd [expr {$yd + 1.2}]
-hwire m2 [expr {$yd + 1.2}] [expr {$cx - 1.76}] [expr {$cx + 0.48}]
-vwire m1 [expr {$cx + 0.48}] [expr {$yd + 0.2}] [expr {$yd + 1.36}] 0.23
-via1 [expr {$cx + 0.48}] [expr {$yd + 1.2}]
+# Middle node: inner strip out to the left and under the bottom to the outer strip
+via1 [expr {$cx - 0.48}] $yr
+hwire m2 $yr [expr {$cx - 1.76}] [expr {$cx - 0.48}]
+vwire m2 [expr {$cx - 1.6}] [expr {$yr - 1.2}] $yr
+hwire m2 [expr {$yr - 1.2}] [expr {$cx - 1.76}] [expr {$cx + 0.48}]
+vwire m1 [expr {$cx + 0.48}] [expr {$yr - 1.36}] [expr {$yr - 0.2}] 0.23
+via1 [expr {$cx + 0.48}] [expr {$yr - 1.2}]
 
-# VINT strip up to the centre track
-vwire m1 [expr {$cx - 0.96}] [expr {$yd + 0.2}] [expr {$yd + 1.96}] 0.23
-via1 [expr {$cx - 0.96}] [expr {$yd + 1.8}]
-hwire m2 [expr {$yd + 1.8}] [expr {$cx - 0.96}] $cx
-via2 $cx [expr {$yd + 1.8}]
-via2 $cx $ya
-vwire m3 $cx [expr {$yd + 1.8}] $ya 0.34
+# VINT strip down onto the VINT line
+vwire m1 [expr {$cx - 0.96}] [expr {$ya + 1.04}] [expr {$yr - 0.2}] 0.23
+via1 [expr {$cx - 0.96}] [expr {$ya + 1.2}]
 
-# VRST strip down to the idle switches
-via1 $cx $yd
-vwire m2 $cx [expr {$yd - 0.8}] $yd
-via2 $cx [expr {$yd - 0.8}]
-vwire m3 $cx $yc [expr {$yd - 0.8}] 0.34
+# VRST strip up and over to the idle switches on the centre track
+via1 $cx $yr
+vwire m2 $cx $yr [expr {$yr + 0.8}]
+via2 $cx [expr {$yr + 0.8}]
+vwire m3 $cx $yc [expr {$yr + 0.8}] 0.34
 
 # Source tracks
 foreach side {-1 1} low [list [expr {$yc + 1.2}] [expr {$yc - 1.2}]] {
-    vwire m3 [ox $side $offiup] $low [expr {$ya + 1.2}] 0.34
+    vwire m3 [ox $side $offiup] $low [expr {$ya + 0.17}] 0.34
 }
 
 # Ports in the subcircuit's order
@@ -216,19 +228,19 @@ proc pin {name layer x y n} {
 }
 pin IUP m3 [ox -1 $offiup] [expr {($ya + $yb) / 2}] 1
 pin IDN m3 [ox 1 $offiup] [expr {($ya + $yb) / 2}] 2
-pin VINT m3 $cx [expr {($ya + $yb) / 2}] 3
-pin COL m2 $cx $yb 4
-pin VRST m3 $cx [expr {($yc + $yd) / 2}] 5
+pin VINT m2 [expr {$cx - 0.5}] [expr {$ya + 1.2}] 3
+pin COL m2 [expr {$cx - 0.5}] [expr {$yb - 1.2}] 4
+pin VRST m3 $cx [expr {($ya + $yb) / 2}] 5
 set index 6
 foreach side {-1 1} half {UP DN} {
-    pin ${half}_INT m2 [ox $side [expr {$offgate - 0.1}]] [expr {$ya - 0.6}] $index
-    pin ${half}_INT_B m2 [ox $side [expr {$offgate - 0.1}]] [expr {$ya + 0.6}] [expr {$index + 1}]
-    pin ${half}_DUMP m2 [ox $side $offdump] $yb [expr {$index + 2}]
+    pin ${half}_INT m2 [ox $side [expr {$offgate - 0.1}]] [expr {$ya - 1.2}] $index
+    pin ${half}_INT_B m2 [ox $side [expr {$offgate - 0.1}]] [expr {$ya + 1.8}] [expr {$index + 1}]
+    pin ${half}_DUMP m2 [ox $side [expr {$offgate - 0.1}]] [expr {$yb - 1.2}] [expr {$index + 2}]
     incr index 3
 }
 pin IDLE m2 [expr {$cx + 1.3}] $yc 12
-pin RST m1 $xr [expr {$yd - 0.485}] 13
-pin RST_B m2 [expr {$cx + 1.3}] [expr {$yd + 0.6}] 14
+pin RST m1 $xr [expr {$yr + 0.485}] 13
+pin RST_B m2 [expr {$cx + 1.3}] [expr {$yr - 0.6}] 14
 pin VSS m1 0.37 [expr {$ytop / 2}] 15
 
 # Check and write

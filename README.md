@@ -61,10 +61,10 @@ Every figure below comes from `signoff run` on each configuration in `signoff/`,
 clean clone on 2026-12-23 (607 s on 8 cores), unless it names another run. The current sources come from
 their drawn and extracted layout. The comparator, the switches and the other blocks are simulated in the
 channel as schematics (transistors with junction areas; the column bias, pixel and sample-and-hold with
-estimated wire loads). The comparator and the switches are drawn, but their layouts miss their own rows, so
-the channel does not use them yet. Their schematics carry no wire loads, since LVS refuses them, so their
-figures in the channel read better than the drawn blocks will. "pending" rows are listed with their reasons
-in `signoff/pending`.
+estimated wire loads). The comparator and the switches are drawn, but the channel does not use their layouts
+yet, and the comparator's layout still misses its own row. Their schematics carry no wire loads, since LVS
+refuses them, so their figures in the channel read better than the drawn blocks will. "pending" rows are
+listed with their reasons in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -78,12 +78,15 @@ in `signoff/pending`.
 | steering_charge: uncounted charge per conversion (project's own row) | ≤ 0.02 LSB | 0.044 LSB | 0.113 LSB | 0.086 LSB | pending |
 | comparator_delay, schematic in the channel | ≤ 5 ns | 1.87 to 2.80 ns over the 18 points | | | met on the schematic |
 | comparator_delay, extracted (comparator configuration) | ≤ 5 ns | 6.05 to 8.16 ns over the 18 points | | | pending |
-| switches_charge, extracted (switches configuration) | ≤ 0.008 LSB | 0.130 to 0.155 LSB over all corners | | | pending |
+| switches_charge, extracted (switches configuration) | ≤ 0.008 LSB | 0.0020 LSB | 0.0036 LSB | 0.0040 LSB | met |
 | isrc_match, extracted sources alone, 30 samples at each corner | ≤ 1.5 % | met at every corner | | | met |
 | width of each drawn block (isrc, comparator, switches) | ≤ 20 µm | 18.56, 19.29, 11.05 µm | | | met |
 | standby at 85 C (stretch) | ≤ 200 nA | 3070 nA | 3047 nA | 3136 nA | unmet, stretch |
 | ramp_inl, model_agreement, saving (model) | | | | | not built |
 | logic_bench, logic_reset, flow rows | | | | | not built |
+
+The switches_charge figures come from a later run of the switches configuration, after the block was
+redrawn. Each is the worst of up and down ramps at the two levels of the bench.
 
 The placement miss at ff_hot means that the bench stopped on its own check: the sampled columns sit 0.11
 to 0.15 LSB below their integer targets there, against 0.1 LSB allowed. The codes of those runs lie within
@@ -127,7 +130,7 @@ The channel tiles at a 20 µm pitch. The drawn blocks stand in one column:
 |---|---|---|
 | isrc | 18.56 µm | 428.7 µm |
 | comparator | 19.29 µm | 94.7 µm |
-| switches | 10.96 µm | 13.2 µm |
+| switches | 10.96 µm | 13.36 µm |
 | Cint, Csh (two 19 x 26 µm MIM units each) | 19.28 µm | about 53 µm each |
 
 The drawn blocks add up to about 537 µm. The column bias, the sample-and-hold switch and the kit cells that
