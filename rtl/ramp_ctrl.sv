@@ -99,6 +99,9 @@ module ramp_ctrl #(
         reset_row <= reset_pending || frame_start;
         int_rst <= reset_pending || frame_start;
         reset_pending <= 1'b0;
+        // Count the last clock of a ramp that row_start cuts short, because its source was steered
+        // onto Cint for that clock as at a stop
+        if (phase == RAMP) state <= direction_up ? state + 8'd1 : state - 8'd1;
         col_en <= 1'b1;
         sh <= 1'b1;
         cmp_en <= 1'b0;
