@@ -111,12 +111,14 @@ class Channel:
         self.reset_pending = True
         self.direction_up = True
 
-    def convert(self, vsh, vcol=None, frame_start=False, ramp_noise=0.0, reset_noise=0.0):
+    def convert(self, vsh, vcol=None, frame_start=False, ramp_noise=0.0, reset_noise=0.0, sign=None):
         """Convert one held sample and return the row.
 
         vcol is the column at steer-on (the held sample where not given). ramp_noise is a voltage
         added to VINT for each count of the ramp, as the sources' noise over this row, and
-        reset_noise is the kT/C left on Cint where this row resets it.
+        reset_noise is the kT/C left on Cint where this row resets it. sign, where given, is the
+        comparator's decision at the sign clock (True for up) in place of VINT against the threshold,
+        as a comparator that decides one way and flips at once.
         """
         analog = self.analog
         vcol = vsh if vcol is None else vcol
@@ -132,7 +134,7 @@ class Channel:
 
         # Take the sign from the comparator
         threshold = vsh + analog.offset(vsh)
-        up = self.vint < threshold
+        up = self.vint < threshold if sign is None else bool(sign)
         self.direction_up = up
         if self.state == (TOP if up else 0):
             return self._report(up, 0, reset_row, steered=False)
