@@ -55,6 +55,56 @@ reaches the counter through the comparator, a kit buffer and a two-flop synchron
 A reset row converts from VRST. It is the frame's first row, the first row after rst_n, or the row after a
 conversion that saturated at 0 or 255 or that brought the counts since the last reset past 512.
 
+## Logic bench and reset test
+
+The conversion control is checked on its own, against the Python model of the channel, by two benches
+that signoff runs as the bench `logic`. N_max and c_max are read from `cells/window.spice` for both the RTL
+and the model.
+
+The Verilator testbench `tb/ramp_ctrl_tb.sv` drives rst_n, frame_start and row_start with rows of 1000
+clocks and places a behavioural analog part around the unchanged RTL. VINT moves by one step for each
+clock that up or dn is asserted, VSH holds the row's sample, and the comparator output flips the rounding
+phase after VINT crosses VSH plus the offset, so the synchroniser's first flop sees a crossing at x counts
+into the ramp at clock ceil(x + phase). The model (`ondeltaramp.conversion`) converts the same samples with
+the same figures:
+
+| figure | up | down |
+|---|---|---|
+| step | 1.953 mV | 1.949 mV |
+| rounding phase | 0.448 | 0.398 |
+| comparator offset | 0.4 mV | 0.4 mV |
+| reset level | 0.18 V | 0.18 V |
+
+The testbench compares each row's code, its count of VALID clocks and whether INT_RST was asserted (the
+reset row) with the model's, and checks that every output is low while rst_n is asserted. It prints one
+line for each failed check, naming the case and row, and then `failures = N`. A sample whose flip would
+land within 0.02 clock of an edge is moved up by 0.05 LSB, so that the testbench's 1 ps time step never
+decides a code.
+
+| case | rows |
+|---|---|
+| step_0 to step_16, step_32, step_64, step_128, step_247 | steps of that many LSB up and down from a still column |
+| early_flip | samples within 0.005 to 0.04 LSB of VINT on either side, so the minimum ramp of K counts applies |
+| early_flip_forced | a comparator that decides against VINT at the sign clock and flips as the ramp starts |
+| saturate_top, saturate_bottom | conversions that end at 255 or 0, a reset row below VRST, and the reset rows that follow |
+| range_ends | samples within K counts of either end of the range |
+| counts_bound | steps of 200 LSB that take the counts since the last reset past N_max |
+| conversions_bound | 19 small steps, with a reset row after every c_max conversions |
+| reset_in_row | rst_n asserted during a ramp and before one, then a reset row without frame_start |
+| row_start_in_ramp | a second row_start during a ramp, after which the counter must still follow VINT |
+| no_frame_start, frame_start_in_column | the first row after rst_n without frame_start, and frame_start within a column |
+
+Because every ramp runs K counts past its sample, an up ramp reports 255 for a sample above about 252 LSB
+and a down ramp reports 0 for one below about 4 LSB. A reset row reaches the low codes with an up ramp.
+
+The Icarus reset test `tb/ramp_ctrl_reset_tb.sv` holds rst_n low with unknown and then random inputs,
+releases it with defined inputs, and checks each of the 16 output bits for X or Z in reset, after the
+release and through the first clocks of a row. It prints `unknown_outputs = N`.
+
+Run both into `build/logic`:
+
+    make logic
+
 ## Results
 
 Every figure below comes from `signoff run` on each configuration in `signoff/`, as run by `.ci/run` on a
@@ -83,7 +133,12 @@ listed with their reasons in `signoff/pending`.
 | width of each drawn block (isrc, comparator, switches) | ≤ 20 µm | 18.56, 19.29, 11.05 µm | | | met |
 | standby at 85 C (stretch) | ≤ 200 nA | 3070 nA | 3047 nA | 3136 nA | unmet, stretch |
 | ramp_inl, model_agreement, saving (model) | | | | | not built |
-| logic_bench, logic_reset, flow rows | | | | | not built |
+| logic_bench: failed checks of the logic bench | 0 | 0 | | | met |
+| logic_reset: unknown output bits after reset | 0 | 0 | | | met |
+| flow rows | | | | | not built |
+
+The logic rows come from `signoff sim signoff/channel.toml logic --corner tt`; the logic runs in Verilator
+and Icarus, where no analog corner applies.
 
 The switches_charge figures come from a later run of the switches configuration, after the block was
 redrawn. Each is the worst of up and down ramps at the two levels of the bench.
