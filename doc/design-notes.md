@@ -99,6 +99,31 @@ also halves their junction leakage onto VINT.
 and the steer-off gap reached 0.51 ns at ss_cold through a slow nor3. DUMP is now driven by a nor2 and two
 inverters, which match INT's nand2 and inverter within about 10 ps.
 
+**Gate wiring on the source nodes.** As first drawn, the switches left 0.13 to 0.155 LSB a conversion on
+Cint (extracted), against 0.0025 on the schematic. Taking the extracted wire capacitors out a group at a
+time showed that the gate lines coupled onto the source nodes, not onto VINT. The DUMP gate (0.375 fF onto
+its source) falls while both switches are open, and that charge reaches Cint when INT closes. INT's gate
+(0.241 fF) and the dummy's (0.346 fF) pushed the other way by less. DUMP is now drawn like INT, in three
+fingers with the middle one tied off, each gate line leaves on the side away from its source, and the
+dummy gate runs under VINT with VSS lines between. The extracted charge is 0.002 to 0.004 LSB.
+
+**Two-finger DUMP gates.** At l = 0.2 the kit's generator contacts the two gates of a two-finger device one
+at the top and one at the bottom, so their joining loop went round a source strip and took 0.104 fF from
+DUMP. The three-finger drawing avoids the loop.
+
+**Coupling over a micron.** Magic counts couplings up to 8 µm apart, so a line 1 µm from the source bar
+still coupled 0.025 to 0.05 fF. Only a conductor placed between them removed it. COL and VINT also faced
+each other (0.167 fF, 0.010 LSB); the rows are now ordered reset, INT, DUMP, idle, with VSS between COL and
+VINT.
+
+**Source node's share over a frame.** At steer-on the source node (24 to 39 fF) shares its charge with Cint.
+The part proportional to the step goes into the LSB, but the part from the previous ramp's K - 0.5 counts of
+overshoot depends on the previous direction and stays on Cint. Over a still column it cancels, and over a
+run of steps in one direction it adds up. With the drawn switches the steering bench gives 0.037 LSB a
+conversion at tt. The 30-row column at ff_hot still read one code low from row 12, so the logic now also
+resets the integrator after c_max = 8 conversions (cells/window.spice), which bounds the sum at about 0.2 LSB
+at ff_hot.
+
 ## Comparator
 
 **Diode loads gave no gain.** Plain lvt diode loads matched the input pair's transconductance, so the preamp
@@ -169,6 +194,26 @@ switch's gate edge.
 
 **Start-up file.** signoff's start-up file sets `ngbehavior=hsa`, which moves the dark level by 8 mV. Command
 benches write the same setting beside their decks.
+
+**Photocurrents set on a column of their own.** At 85 C the sequence benches stopped on their placement
+check, with columns 0.11 to 0.15 LSB below their targets. The sources dump into the column from clock 0
+until the hold, which the pixel transfer run, with one pixel a column and no channel, leaves out. The
+sequence bench now converts once, corrects each photocurrent by the transfer slope from the channel's own
+columns, and converts again.
+
+**Ramp tables with the comparator flipping mid-ramp.** The model's first ramp runs held the column at
+0.45 V, so the comparator flipped half-way and the input pair's capacitance on VINT changed there. The model
+read that as 0.2 LSB of up-ramp INL that no conversion sees, because a conversion's ramp always ends at its
+sample. The column now lies beyond the ramp's end, and the up INL fell to 0.05 LSB at ff_hot.
+
+**The model's LSB.** The model first took its LSB from the sources' steps alone, and its frames read up to
+3 LSB off. The source node's share at steer-on belongs to the LSB that the transistor benches measure, so
+the model now measures its LSB and reset level as the sequence bench does, from ramps of 20, 60 and 100
+counts with the column at each ramp's end.
+
+**Row start during a ramp.** The logic bench found that a row_start arriving during a ramp dropped the
+steering without counting the last clock, so the counter fell one count behind the integrator until the
+next reset row. That clock is now counted, as at a normal stop.
 
 ## Crossings
 
