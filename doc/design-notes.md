@@ -222,8 +222,11 @@ crossings of the specification's ranges on 2026-12-23: ff_hot_low (ff, 1.62 V, 8
 1.62 V, 85 C), ff_cold_high (ff, 1.98 V, -20 C), ss_passives_low (ss, 1.62 V, -20 C, res and cap low) and
 ff_passives_high (ff, 1.98 V, 85 C, res and cap high). No block stopped working. The noise stays under
 0.6 mV and the comparator under 2.9 ns everywhere. The steering bench's down conversions leave 0.208 LSB at
-ff_passives_high, the most of any corner, so the 30-row column must be run there (listed in
-`signoff/pending`).
+ff_passives_high, the most of any corner, so `make crossings` now also runs the 30-row column there
+(`signoff sim crossings/crossings.toml frame --corner ff_passives_high`). Before the logic reset after
+c_max conversions, that column read one code low from row 12 (worst 1.019 LSB, drift 0.034 LSB a
+conversion). With the bound every code matched its ideal code (worst 0.020 LSB, drift 0.033 LSB a
+conversion within each window of 8 rows), on the schematic blocks of the crossings configuration.
 
 | bench | figure | ff_cold_high | ff_hot_low | ff_passives_high | ss_hot_low | ss_passives_low |
 |---|---|---|---|---|---|---|
