@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CROSSINGS := ff_hot_low ss_hot_low ff_cold_high ss_passives_low ff_passives_high
 
-.PHONY: all venv cosim layout pictures test check sequence crossings clean-build clean
+.PHONY: all venv cosim layout pictures test check sequence flow crossings clean-build clean
 
 # The benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -68,6 +68,10 @@ check: venv cosim layout
 sequence: venv cosim
 	signoff sim signoff/channel.toml sequence --corner tt
 
+# Lay out the conversion control with the stock OpenROAD flow, then time it at both libraries
+flow: venv
+	$(PYTHON) -m ondeltaramp.flow
+
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: venv cosim
 	rm -rf build/crossings && mkdir -p build/crossings
@@ -86,7 +90,7 @@ crossings: venv cosim
 	$(PYTHON) -m ondeltaramp.crossings build/crossings
 
 clean-build:
-	rm -rf build/cosim build/layout build/signoff build/extracted
+	rm -rf build/cosim build/layout build/flow build/signoff build/extracted
 
 clean:
 	rm -rf build

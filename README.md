@@ -83,7 +83,10 @@ in `signoff/pending`.
 | width of each drawn block (isrc, comparator, switches) | ≤ 20 µm | 18.56, 19.29, 11.05 µm | | | met |
 | standby at 85 C (stretch) | ≤ 200 nA | 3070 nA | 3047 nA | 3136 nA | unmet, stretch |
 | ramp_inl, model_agreement, saving (model) | | | | | not built |
-| logic_bench, logic_reset, flow rows | | | | | not built |
+| flow_violations: routing DRC, antenna and unrouted nets of the conversion control | 0 | 0 | | | met |
+| flow_slack_slow: worst setup or hold slack, slow library | ≥ 0 ns | 0.362 ns | | | met |
+| flow_slack_fast: worst setup or hold slack, fast library | ≥ 0 ns | 0.189 ns | | | met |
+| logic_bench, logic_reset | | | | | not built |
 
 The placement miss at ff_hot means that the bench stopped on its own check: the sampled columns sit 0.11
 to 0.15 LSB below their integer targets there, against 0.1 LSB allowed. The codes of those runs lie within
@@ -139,10 +142,61 @@ The plot shows COL, VSH and VINT around each conversion of the six-sample sequen
 the comparator enable below. It is written by `python3 -m ondeltaramp.plots RUN docs/sequence_tt.png` from
 the sequence bench's run folder.
 
+## Layout of the conversion control
+
+The conversion control is laid out on sky130_fd_sc_hd by the stock OpenROAD flow in `$FLOW_HOME`
+(platform sky130hd), which runs where it is installed with its work folders in `build/flow/`. The
+design's settings are in `flow/config.mk`, its constraints in `flow/constraint.sdc` and its power grid
+in `flow/pdn.tcl`. N_MAX is read from `.param n_max` in `cells/window.spice`, as for the co-simulation.
+The flow repairs timing at the slow and the fast library together. Afterwards the routed design is timed
+again in OpenROAD with each library alone, the routed parasitics and the same SDC.
+
+| constraint | value |
+|---|---|
+| clk | 100 MHz, 0.1 ns uncertainty |
+| rst_n, row_start, frame_start | input delay 2 ns (20 % of the period) late and 0 early, driven by a buf_2 |
+| outputs | output delay 2 ns late and 0 early, 10 fF load (the channel's kit buffers and their wires) |
+| comp | at most 1 ns to the first synchroniser flop, no hold check |
+| derate | 0.95 early, 1.05 late |
+| libraries | ss_100C_1v60 (slow), ff_n40C_1v95 (fast), hold repaired to 0.1 ns |
+
+The comparator output is asynchronous, so its hold check is dropped. Its delay into the synchroniser
+moves the rounding phase, so it is bounded well inside the smallest phase margin (0.31 of a period).
+
+The die is as wide as the channel's 20 µm pitch. The platform's power grid spaces its met4 straps 27 µm apart
+and does not fit a core of 17.5 µm, so `flow/pdn.tcl` places one thin VDD and one thin VSS strap. In a
+die this narrow the vertical tracks are what limits routing. Dies of 411 and 479 µm height also routed
+without violations with these settings.
+
+The figures below, and the flow rows under Results, come from `signoff sim signoff/channel.toml flow --corner tt`.
+
+| figure | value |
+|---|---|
+| die | 20 x 432.48 µm (8650 µm², 21.6 times as tall as wide), 157 rows |
+| cells | 509 instances with the tap cells (60 flip-flops), 4323 µm², 58 % of the core |
+| routing DRC, antenna, unrouted nets | 0, 0, 0 |
+| worst slack, slow library | 0.362 ns (setup, the 1 ns bound on comp; the count since the last reset has 0.49 ns) |
+| worst slack, fast library | 0.189 ns (hold, a code register's own feedback) |
+
+The flow leaves these views in `build/flow/results/sky130hd/ramp_ctrl/base/`:
+
+| view | file |
+|---|---|
+| netlist after synthesis | 1_2_yosys.v |
+| routed netlist | 6_final.v |
+| layout database | 6_final.odb, 6_final.def |
+| GDS | 6_final.gds |
+| parasitics | 6_final.spef |
+
+Its reports (`5_route_drc.rpt`, `drt_antennas.log`, `6_finish.rpt`) are in
+`build/flow/reports/sky130hd/ramp_ctrl/base/`, and its logs under `build/flow/logs/`. The paths of the
+timing at each library are in `build/flow/retime_slow.rpt` and `build/flow/retime_fast.rpt`.
+
 ## Running it
 
 You need ngspice 45 with Verilator support (`ngspice vlnggen`), Verilator, Magic, Netgen and KLayout, the
-SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with its venv module, and `signoff`, the
+SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), OpenROAD-flow-scripts with OpenROAD and Yosys (its
+`flow` folder in `$FLOW_HOME`, default `/opt/orfs/flow`), Python 3 with its venv module, and `signoff`, the
 project's sign-off command. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`.
 
@@ -159,6 +213,10 @@ codes:
 Run the tests (pytest on the measurement code, then `signoff run` on every configuration in `signoff/`):
 
     make check
+
+Lay out the conversion control and print its three flow figures (about 5 minutes on two threads):
+
+    make flow
 
 `make pictures` redraws the layout pictures in `docs/` from the drawn blocks (it needs a Python with the
 `klayout` module, `$PYTHON_EXE` where set). `make crossings` runs each block's shortest bench once at the crossings of the supply, temperature and
