@@ -30,13 +30,14 @@ Serious cases
      - serious
      - Budgets at 100 LSB. The LSB of the ideal codes comes from an end-to-end integrator transfer at the
        same corner with the real steering.
-     - sequence bench (lsb_mv from ramps of 20, 60 and 100 counts); every legal sequence class comes with
-       the model, which is not built yet
+     - sequence bench (lsb_mv from ramps of 20, 60 and 100 counts); model bench (sequence_classes,
+       sequence_error_lsb over every class of steps of 0, 1 and 16 LSB either way inside the range)
    * - R3
      - At the high MIM corner 0.55 to 0.6 V read 255.
      - serious
      - IREF = 400 nA and VRST = 0.18 V put 0.2 to 0.6 V on codes 9 to 241 at every corner.
-     - sequence bench (lsb_mv at ss_cold and ff_hot); ramp INL comes with the model
+     - sequence bench (lsb_mv at ss_cold and ff_hot); model bench (ramp_inl_up_lsb, ramp_inl_down_lsb;
+       see R16)
    * - R4
      - A held mirror bias drooped at 85 C and was never charged after reset.
      - serious
@@ -49,7 +50,8 @@ Serious cases
      - Steering back to the dump on the stop edge, power-down two clocks later. Hold at clock 150, clamp
        and comparator at 151. The sources leave their idle rail for the column at clock 0, so no source
        wakes on the hold's edge.
-     - rtl/ramp_ctrl.sv; sequence waveforms in doc/; the logic bench is not built yet
+     - rtl/ramp_ctrl.sv; sequence waveforms in doc/; logic bench (every case checks the codes and the
+       reset rows against the model)
    * - R6
      - Make-before-break steering joined COL to Cint on every edge.
      - serious
@@ -61,7 +63,7 @@ Serious cases
      - A row that saturates at 0 makes the next row a reset row, so the charge that a collapsed down
        source draws from Cint never reaches a later code. The clamp that first stood here was removed
        (case R12).
-     - rtl/ramp_ctrl.sv; the logic bench is not built yet
+     - rtl/ramp_ctrl.sv; logic bench (saturate_bottom and its reset row)
    * - R8
      - The down mirror cannot match to 0.3 % at 0.2 V in pitch-sized devices.
      - serious
@@ -76,13 +78,14 @@ Serious cases
      - A 30-row frame accumulates what the budget allowed for six conversions.
      - serious
      - The integrator is reset again once the counts since the last reset pass N_max = 512.
-     - rtl/ramp_ctrl.sv; the logic bench and the model's frames are not built yet
+     - rtl/ramp_ctrl.sv; logic bench (counts_bound, conversions_bound); model bench (frame_*_error_lsb
+       over six kinds of 30 x 40 frames); frame bench (see R17)
    * - R11
      - The 3T pixel does not span 0.2 to 0.6 V at every corner.
      - serious
      - The range is shown by the sources and the model. The sequence bench fails when a target lies above
        the pixel's measured dark level.
-     - sequence bench (dark_v); the datasheet's span per corner is not written yet
+     - sequence bench (dark_v); the datasheet gives the dark level per corner
 
 Cases of the second reading
 ---------------------------
@@ -103,19 +106,19 @@ Cases of the second reading
      - The output branches never switch off. The switches steer each source to an idle rail while the
        channel is down, to the column from clock 0 of each row and onto Cint during the ramp.
      - sequence bench (transfer_residual_lsb, 0.025 LSB at tt: ramps of 20, 60 and 100 counts lie on
-       one line); the transient wake-up ramp for the INL model comes with the model
+       one line); model bench (a wake-up, then a 300-count ramp in each direction, for the INL)
    * - S2
      - A comparator flip between the sign decision and the ramp stops the ramp at once, and the code is
        2 to 3 LSB low.
      - serious
      - The ramp runs at least K counts before a flip can stop it.
-     - rtl/ramp_ctrl.sv; the sequence's step of 0 LSB (row 4 reads 20 against 20.05 at tt); early flips
-       in the logic bench are not built yet
+     - rtl/ramp_ctrl.sv; the sequence's step of 0 LSB (row 4 reads 20 against 20.05 at tt); logic bench
+       (early_flip, and early_flip_forced with a comparator that decides against VINT and flips at once)
    * - S3
      - Saturation at 255 leaves uncounted charge on Cint and never resets the integrator.
      - serious
      - The row after saturation at 255 is a reset row, as after saturation at 0.
-     - rtl/ramp_ctrl.sv; the dark, dark, mid-grey sequence at ff_hot is not built yet
+     - rtl/ramp_ctrl.sv; grey bench (row dark_grey at ff_hot); logic bench (saturate_top)
    * - S4
      - The clamp shares the column sink with the pixel follower while sampling, so a 0.2 V pixel reads
        several LSB high.
@@ -136,19 +139,20 @@ Minor cases
      - Covered by
    * - m1
      - The integrator reset is a T-switch, and VINT's leakage budget is 2 pA.
-     - switches cell; leakage at ff_hot is not measured by a bench yet
+     - switches configuration (switches_charge bench prints the leakage onto VINT, 3.3 pA at ff_hot,
+       over the 2 pA budget; its effect over 80 µs of a c_max window is 0.06 LSB)
    * - m2
      - The first row after rst_n is a reset row.
      - rtl/ramp_ctrl.sv; sequence bench (first row)
    * - m3
      - The range margin of R3 keeps 0.2 to 0.6 V away from both ends.
-     - sequence bench (lsb_mv); the model's range is not built yet
+     - sequence bench (lsb_mv); model bench (transitions over 0.2 to 0.6 V)
    * - m4
      - The datasheet gives power against step size.
-     - the datasheet is not written yet
+     - datasheet (power against step size per corner, from the model bench's energy runs)
    * - m5
      - The comparator wakes after the hold, and Csh = Cint makes its kick common-mode.
-     - rtl/ramp_ctrl.sv; the saving comes with the model
+     - rtl/ramp_ctrl.sv; model bench (saving_x, a stretch row, unmet at about 3)
    * - m6
      - The clock runs on the digital side of XSPICE, so its edges force no analog time points.
      - sequence bench run time in the closing record
@@ -221,3 +225,20 @@ current sources drawn and extracted.
      - serious
      - Built from a case file, as every sequence now is.
      - grey bench and the row dark_grey at ff_hot
+   * - R16
+     - The model's ramps show the down step falling by 2 % at 0.25 V and 6 % at 0.21 V at tt, and by
+       much more at ff_hot. The down source's low-voltage cascode leaves saturation below about 0.26 V,
+       its channel charge then loads VINT, and the bottom stack (saturation at about 0.16 V) leaves no
+       room for it at the bottom of the 0.2 V range. Down ramps near the bottom of the range lose counts.
+     - serious
+     - Open. A smaller cascode and a lower cascode bias halve the loss; a cascode that stays saturated
+       at 0.2 V over the corners needs the range raised or a gain-boosted cascode.
+     - model bench (ramp_inl_down_lsb at every corner); the row ramp_inl stays in signoff/pending
+   * - R17
+     - With R12's fixes a still column still gained 0.028 LSB a conversion at ff_hot, where the rounding
+       margin is 0.31 LSB, and the 30-row column read one code low from its twelfth row.
+     - serious
+     - The logic also resets the integrator after c_max = 8 conversions (cells/window.spice). A reset
+       row costs one ramp from VRST.
+     - frame bench and the row frame_column at ff_hot; make crossings (the column at ff with high
+       passives); logic bench (conversions_bound)
