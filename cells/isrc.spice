@@ -52,11 +52,11 @@ xp3k IUP pg p3k VDDA sky130_fd_pr__pfet_01v8 w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18
 
 * NMOS cascode bias
 xp4 ncas pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.2 l=10 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; 1.2/10: about 320 nA, and clear of the w = 1 bin, whose Pclm goes negative at ss and -20 C
-xn5 ncas ncas VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2/16: puts the NMOS bottoms near 0.15 V
+xn5 ncas ncas VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3/16: n4k about 30 mV lower than with 2/16, for the cascode's headroom at 85 C
 
 * NMOS diode, low-voltage cascode
-xn2k ng ncas n2k VSS sky130_fd_pr__nfet_01v8 w=14 l=1.4 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; 14/1.4 in two fingers: as the output cascode
-xn2a1 n2k ng n2a1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; 18/48 in twelve 4.5/16 units: moderate inversion, saturated at 0.15 V
+xn2k ng ncas n2k VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 10/1 in two fingers: as the output cascode
+xn2a1 n2k ng n2a1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; 18/48 in twelve 4.5/16 units: moderate inversion, at the edge of saturation near 0.12 V
 xn2a2 n2a1 ng n2a2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xn2a3 n2a2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xn2b1 n2k ng n2b1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
@@ -70,7 +70,7 @@ xn2d2 n2d1 ng n2d2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9
 xn2d3 n2d2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * Down source
-xn4k IDN ncas n4k VSS sky130_fd_pr__nfet_01v8 w=14 l=1.4 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; 14/1.4 in two fingers: shared drain, small IDN node
+xn4k IDN ncas n4k VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 10/1 in two fingers: less channel charge on IDN as it enters triode near 0.2 V
 xn4a1 n4k ng n4a1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; matched to the diode
 xn4a2 n4a1 ng n4a2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xn4a3 n4a2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58

@@ -87,10 +87,11 @@ set pd [device pfet_01v8 w 4.5 l 2 nf 1 guard 0]
 set nu [device nfet_01v8 w 4.5 l 16 nf 1 guard 0]
 set nd [device nfet_01v8 w 4.5 l 2 nf 1 guard 0]
 set pk [device pfet_01v8 w 9 l 1 nf 2 guard 0]
-set nk [device nfet_01v8 w 7 l 1.4 nf 2 guard 0]
+set nk [device nfet_01v8 w 5 l 1 nf 2 guard 0]
 set p4 [device pfet_01v8 w 1.2 l 10 nf 1 guard 0]
 set n0 [device nfet_01v8 w 1.2 l 18 nf 1 guard 0]
-set n5 [device nfet_01v8 w 2 l 16 nf 1 guard 0]
+set w5 3
+set n5 [device nfet_01v8 w $w5 l 16 nf 1 guard 0]
 set kp [device nfet_01v8 w 0.42 l 2 nf 1 guard 0]
 set kn [device nfet_01v8 w 0.42 l 1 nf 1 guard 0]
 set kd [device nfet_01v8 w 2 l 1 nf 1 guard 0]
@@ -111,18 +112,19 @@ set ynstrap(ng) 163.9
 set ynstrap(n4k) 164.8
 set ynstrap(n2k) 165.7
 set yk 170.3
-set yr 185.2
-set ynring 196.42
+set y5 178.1
+set yr 190.7
+set ynring 201.92
 
 # Rows of the PMOS region, bottom up
-set ypring 197.48
-set yx 199.5
-set yc 206.2
-set ypstrap(pg) 211.9
-set ypstrap(p3k) 212.7
-set ypstrap(p2k) 213.5
-set ypstrap(p1k) 214.3
-set yp(13) 216.26
+set ypring 202.98
+set yx 205.0
+set yc 211.7
+set ypstrap(pg) 217.4
+set ypstrap(p3k) 218.2
+set ypstrap(p2k) 219.0
+set ypstrap(p1k) 219.8
+set yp(13) 221.76
 for {set j 12} {$j >= 1} {incr j -1} { set yp($j) [expr {$yp(13) + $end + (12 - $j) * $pitch}] }
 set yp(0) [expr {$yp(1) + $end}]
 set ytop [expr {$yp(0) + 2.0}]
@@ -294,7 +296,6 @@ vwire m4 12.65 $ynstrap(ng) 167.0
 
 set xref {2.3 4.6 6.9 9.2 11.5}
 foreach x $xref name {n0a n0b n0c n1a n1b} { place $n0 $name $x $yr 90 }
-place $n5 n5 14.4 $yr 90
 place $kp kp 17.4 [expr {$yr - 6}] 90
 place $kd kd 17.4 [expr {$yr - 1}]
 place $kn kn 17.4 [expr {$yr + 5}] 90
@@ -317,15 +318,9 @@ vwire m3 17.4 [expr {$yr - 4.7}] [expr {$yr + 9.9}]
 hwire m3 [expr {$yr + 9.9}] 11.8 17.6
 
 # VSS: reference sources and kick sources
-rect m1 1.0 [expr {$yr - 9.6}] 15.4 [expr {$yr - 9.13}]
-rect m1 13.4 [expr {$yr - 9.6}] 15.4 [expr {$yr - 8.03}]
+rect m1 1.0 [expr {$yr - 9.6}] 12.3 [expr {$yr - 9.13}]
 rect m1 17.19 [expr {$yr - 7.5}] 18.6 [expr {$yr - 7.13}]
 rect m1 17.93 [expr {$yr - 1.8}] 18.6 [expr {$yr - 0.2}]
-
-# ncas diode
-rect m1 15.2 [expr {$yr + 7.85}] 15.79 [expr {$yr + 8.26}]
-rect m1 14.7 [expr {$yr + 8.03}] 15.3 [expr {$yr + 8.7}]
-stack13 15.0 [expr {$yr + 8.45}]
 
 # start: capacitor bottom plate to the kick gates and the discharge drain
 hwire m3 [expr {$yr + 2.5}] 13.3 16.4
@@ -364,20 +359,28 @@ set nkcol {4 2}
 foreach c {0 2} net {4 2} {
     set x [lindex $col $c]
     place $nk nk$c $x $yk
-    foreach s {-1.69 1.69} {
+    foreach s {-1.29 1.29} {
         rect m1 [expr {$x + $s - 0.2}] [expr {$yk + 1.75}] [expr {$x + $s + 0.2}] [expr {$yk + 2.25}]
         via1 [expr {$x + $s}] [expr {$yk + 2.0}]
     }
-    hwire m2 [expr {$yk + 2.0}] [expr {$x - 1.965}] [expr {$x + 1.965}] 0.5
+    hwire m2 [expr {$yk + 2.0}] [expr {$x - 1.565}] [expr {$x + 1.565}] 0.5
     rect m1 [expr {$x - 0.23}] [expr {$yk - 2.25}] [expr {$x + 0.23}] [expr {$yk - 1.75}]
     via1 $x [expr {$yk - 2.0}]
-    rect m1 [expr {$x - 1.525}] [expr {$yk + 3.66}] [expr {$x + 1.525}] [expr {$yk + 4.8}]
+    rect m1 [expr {$x - 1.125}] [expr {$yk + 2.66}] [expr {$x + 1.125}] [expr {$yk + 4.8}]
     via1 $x [expr {$yk + 4.55}]
 }
 hwire m2 [expr {$yk + 4.55}] 3.7 15.7 0.5
 stack23 15.0 [expr {$yk + 4.55}]
 stack23 15.5 [expr {$yk - 2.0}]
 rect m2 3.3 [expr {$yk - 2.25}] 4.6 [expr {$yk - 1.75}]
+
+# ---- ncas diode ----
+
+# Lay the diode flat across the block, because at 3/16 it no longer fits the reference row
+place $n5 n5 9.8 $y5
+rect m1 1.0 [expr {$y5 - 0.4}] 1.77 [expr {$y5 + 0.4}]
+rect m1 17.4 [expr {$y5 + $w5 / 2.0 - 0.1}] 18.06 [expr {$y5 + $w5 / 2.0 + 0.39}]
+rect m1 14.8 [expr {$yk + 4.6}] 15.2 [expr {$y5 - $w5 / 2.0 - 0.16}]
 
 # ---- NMOS array ----
 

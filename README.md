@@ -183,12 +183,12 @@ The channel tiles at a 20 µm pitch. The drawn blocks stand in one column:
 
 | block | width | height |
 |---|---|---|
-| isrc | 18.56 µm | 428.7 µm |
+| isrc | 18.56 µm | 434.2 µm |
 | comparator | 19.29 µm | 94.7 µm |
 | switches | 10.96 µm | 13.36 µm |
 | Cint, Csh (two 19 x 26 µm MIM units each) | 19.28 µm | about 53 µm each |
 
-The drawn blocks add up to about 537 µm. The column bias, the sample-and-hold switch and the kit cells that
+The drawn blocks add up to about 543 µm. The column bias, the sample-and-hold switch and the kit cells that
 drive the switches are not drawn yet. Cint and Csh lie on the MIM layer and can sit above the devices.
 
 ![Six rows at tt](doc/sequence_tt.png)
