@@ -15,8 +15,10 @@ from .waveform import read_wrdata
 RAMP_COUNTS = 300
 RAMP_FROM = {"up": 0.15, "down": 0.75}
 
-# The column stays beyond the ramp's end, so the comparator holds one state throughout as in a conversion
-RAMP_COLUMN = {"up": 0.85, "down": 0.1}
+# The column stays at or beyond the ramp's end, so the comparator holds one state throughout as in a
+# conversion. A down ramp's column stops at the bottom of the range: below it the down source, which dumps
+# into the column before the ramp, collapses as in no legal row and drags its bias lines.
+RAMP_COLUMN = {"up": 0.85, "down": 0.2}
 RAMP_SKIP = 4
 RAMP_SPAN = 8
 
