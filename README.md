@@ -55,6 +55,28 @@ reaches the counter through the comparator, a kit buffer and a two-flop synchron
 A reset row converts from VRST. It is the frame's first row, the first row after rst_n, or the row after a
 conversion that saturated at 0 or 255 or that brought the counts since the last reset past 512.
 
+## Model
+
+The Python model (`ondeltaramp.conversion`, `ondeltaramp.model`, `ondeltaramp.parameters`) converts rows
+clock by clock as rtl/ramp_ctrl.sv does, from figures that the bench `model` measures at each corner on the
+whole channel with the same netlists as the transistor benches (the drawn blocks extracted):
+
+| figure | measured by |
+|---|---|
+| one count against VINT, each direction, 0.15 to 0.75 V | a wake-up, then a 300-count ramp from a reset at either end, with the column held at the ramp's end |
+| comparator offset against the column level, rounding phase | the sequence bench's offset runs at 0.22, 0.4 and 0.6 V |
+| source node's share at steer-on, fixed charge per conversion | ten conversions of set lengths and column positions, fitted per direction |
+| conversion energy, fixed and per count, powered-down power | VDDA over the same conversions |
+| sampled noise (pixel, comparator), kT/C, the sources' current spectra | the noise bench's .noise runs |
+
+Nothing is cached: each run writes its figures to `model_parameters.txt` in its run folder and reads them
+back, and a truncated or garbled file stops it. From these the model prints the ramp INL of each direction
+over 0.2 to 0.6 V (code transitions against their end-point line), the worst code error over the 1558
+six-sample sequences made of steps of 0, 1 and 16 LSB either way inside the range, the code error of six
+kinds of 30 x 40 frames with and without noise, and the conversion energy of those frames against the same
+channel resetting its integrator every row. Noise is drawn with a fixed seed. The bench `agreement` runs the
+six-sample sequence on transistors and converts the same sampled columns on the model of that corner.
+
 ## Logic bench and reset test
 
 The conversion control is checked on its own, against the Python model of the channel, by two benches

@@ -162,6 +162,12 @@ parameter check at ss and -20 C (negative Dsub), which stops the transient.
 inverter trips at an NMOS-set level, so the offset moved from -1.2 to +3.7 mV. A third stage of small copies
 of the second-stage devices now tracks the balance point.
 
+**Later stages resized for the drawn wire.** Shorter local tracks and later stages sized for the drawn
+wire loads brought the extracted delay within 5 ns, but they raised the comparator's noise at ff_hot from
+0.35 to 0.42 mV and the channel's estimate to 0.621 mV, over the 0.6 mV limit, and the extracted lag fell to
+1.0 to 1.2 ns at ff_hot, which took the rounding phase to 0.16. That version is not used; the comparator
+stays as it was, with its extracted delay of 6.05 to 8.16 ns pending.
+
 ## Benches and flow
 
 **Comparator kick in the offset.** The first offset bench drove VINT from a source, so the comparator's
