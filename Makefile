@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CROSSINGS := ff_hot_low ss_hot_low ff_cold_high ss_passives_low ff_passives_high
 
-.PHONY: all venv cosim layout pictures test check sequence logic flow crossings clean-build clean
+.PHONY: all venv cosim layout pictures datasheet-plots test check sequence logic flow crossings clean-build clean
 
 # The benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -58,6 +58,10 @@ pictures: layout
 	for cell in $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)); do \
 	  $(PICTURE_PYTHON) layout/picture.py $$cell || exit 1; \
 	done
+
+# Draw the datasheet's curves from the runs that make check leaves in build/signoff
+datasheet-plots: venv
+	$(PYTHON) -m ondeltaramp.datasheet build/signoff/channel build/signoff/channel/spec/values.csv doc
 
 test: venv
 	$(PYTHON) -m pytest -q

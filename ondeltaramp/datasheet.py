@@ -30,9 +30,14 @@ def figures(path):
 def run_folder(root, bench, corner):
     """The run folder of one bench at one corner, as signoff leaves it."""
     folder = Path(root) / "spec" / bench / corner
-    if not folder.is_dir():
-        raise FileNotFoundError(f"no run of {bench} at {corner} in {root}")
-    return folder
+    if folder.is_dir():
+        return folder
+
+    # Take the run of a bench point (such as ff_hot_temp_85) where the corner has only one
+    points = sorted((Path(root) / "spec" / bench).glob(f"{corner}_*"))
+    if len(points) != 1:
+        raise FileNotFoundError(f"no single run of {bench} at {corner} in {root}")
+    return points[0]
 
 
 def log_of(folder):

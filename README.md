@@ -129,75 +129,43 @@ Run both into `build/logic`:
 
 ## Results
 
-Every figure below comes from `signoff run` on each configuration in `signoff/`, as run by `.ci/run` on a
-clean clone on 2026-12-23 (607 s on 8 cores), unless it names another run. The current sources come from
-their drawn and extracted layout. The comparator, the switches and the other blocks are simulated in the
-channel as schematics (transistors with junction areas; the column bias, pixel and sample-and-hold with
-estimated wire loads). The comparator and the switches are drawn, but the channel does not use their layouts
-yet, and the comparator's layout still misses its own row. Their schematics carry no wire loads, since LVS
-refuses them, so their figures in the channel read better than the drawn blocks will. "pending" rows are
-listed with their reasons in `signoff/pending`.
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-23 (`signoff run` on each
+configuration in `signoff/`). The current sources and the switches are simulated from their drawn and
+extracted layouts in every channel row. The comparator, the pixel, the column bias and the
+sample-and-hold are simulated as schematics with junction areas; the comparator's drawn layout misses its
+delay row. Model figures come from the model bench, whose parameters are measured at the same corner on the
+same netlists. The noise row is an estimate from .noise plus sampled kT/C.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| function_tt: worst code error of the six-sample sequence | ≤ 1 LSB | 0.034 LSB | | | met |
-| sequence: the same at every corner | ≤ 1 LSB | 0.034 LSB | 0.042 LSB | placement miss | pending |
-| frame_column: 30 rows after one reset, worst code error | ≤ 1 LSB | 0.032 LSB | 0.044 LSB | placement miss | pending |
-| dark_grey: dark, dark, mid-grey at ff_hot | ≤ 1 LSB | | | 0.177 LSB | met |
-| power: sequence energy per sample plus powered-down current | ≤ 15 µW | 9.56 µW | | | met |
-| current_match on the extracted sources, 30 samples at each corner | ≤ 1.5 % | 1.31 % worst of the 90 (ff_hot) | | | met |
-| noise at 85 C (estimate from .noise plus kT/C) | ≤ 0.6 mV | 0.545 mV | 0.522 mV | 0.580 mV | met |
-| steering_charge: uncounted charge per conversion (project's own row) | ≤ 0.02 LSB | 0.044 LSB | 0.113 LSB | 0.086 LSB | pending |
-| comparator_delay, schematic in the channel | ≤ 5 ns | 1.87 to 2.80 ns over the 18 points | | | met on the schematic |
-| comparator_delay, extracted (comparator configuration) | ≤ 5 ns | 6.05 to 8.16 ns over the 18 points | | | pending |
-| switches_charge, extracted (switches configuration) | ≤ 0.008 LSB | 0.0020 LSB | 0.0036 LSB | 0.0040 LSB | met |
-| isrc_match, extracted sources alone, 30 samples at each corner | ≤ 1.5 % | met at every corner | | | met |
-| width of each drawn block (isrc, comparator, switches) | ≤ 20 µm | 18.56, 19.29, 11.05 µm | | | met |
-| standby at 85 C (stretch) | ≤ 200 nA | 3070 nA | 3047 nA | 3136 nA | unmet, stretch |
-| ramp_inl, model_agreement, saving (model) | | | | | not built |
-| logic_bench: failed checks of the logic bench | 0 | 0 | | | met |
-| logic_reset: unknown output bits after reset | 0 | 0 | | | met |
-| flow_violations: routing DRC, antenna and unrouted nets of the conversion control | 0 | 0 | | | met |
-| flow_slack_slow: worst setup or hold slack, slow library | ≥ 0 ns | 0.362 ns | | | met |
-| flow_slack_fast: worst setup or hold slack, fast library | ≥ 0 ns | 0.189 ns | | | met |
+| row | limit | tt | ss_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|
+| six-sample sequence, worst code error | ≤ 1 LSB | 0.023 | 0.053 | 0.019 | transistors | met |
+| 30-row column after one reset, worst code error | ≤ 1 LSB | 0.025 | 0.055 | 0.112 | transistors | met |
+| dark, dark, mid-grey | ≤ 1 LSB | | | 0.859 | transistors | met |
+| average analog power, 10 µs row | ≤ 15 µW | 9.56 µW | | | transistors | met |
+| up/down current match, 30 samples | ≤ 1.5 % | 1.31 % | 1.44 % | 1.34 % | extracted sources | met |
+| comparator delay, 1.6 mV step, 0.2 and 0.6 V, -20 to 85 C | ≤ 5 ns | 2.09 to 2.51 ns | 2.45 to 2.80 ns | 1.87 to 2.26 ns | schematic | met on the schematic |
+| comparator delay on its extracted layout | ≤ 5 ns | 6.05 to 8.16 ns over all corners | | | extracted | unmet |
+| noise at 85 C referred to the column | ≤ 0.6 mV | 0.537 mV | 0.514 mV | 0.573 mV | estimate | met |
+| ramp INL over 0.2 to 0.6 V | ≤ 0.5 LSB | 0.468 | 0.073 | 0.614 | model | unmet at ff_hot |
+| model against transistors, six samples | ≤ 1 LSB | 0 | | | both | met |
+| uncounted charge per conversion (own row) | ≤ 0.02 LSB | 0.037 | 0.057 | 0.067 | transistors | unmet |
+| logic bench failures | 0 | 0 | | | Verilator | met |
+| unknown outputs after reset | 0 | 0 | | | Icarus | met |
+| flow violations (routing DRC, antenna, unrouted) | 0 | 0 | | | OpenROAD | met |
+| worst slack, slow / fast library, 5 % derate | ≥ 0 ns | 0.365 / 0.195 ns | | | OpenROAD | met |
+| energy saving on 30 x 40 frames (stretch) | ≥ 5 | 3.15 | 3.30 | 3.03 | model | unmet |
+| powered-down current at 85 C (stretch) | ≤ 200 nA | 3070 nA | 3047 nA | 3137 nA | transistors | unmet |
 
-The logic rows come from `signoff sim signoff/channel.toml logic --corner tt`; the logic runs in Verilator
-and Icarus, where no analog corner applies.
-
-The switches_charge figures come from a later run of the switches configuration, after the block was
-redrawn. Each is the worst of up and down ramps at the two levels of the bench.
-
-The placement miss at ff_hot means that the bench stopped on its own check: the sampled columns sit 0.11
-to 0.15 LSB below their integer targets there, against 0.1 LSB allowed. The codes of those runs lie within
-0.86 LSB of their ideal codes, but no figure is claimed from them.
-
-The noise row is the estimate of the noise bench. The sources' noise is mostly channel noise, and the part
-that both currents share cancels between up and down ramps only as far as it is slow against the time
-between them. With no cancellation at all the sources give 0.66 to 0.67 mV (`source_bound_noise_mv`) and
-the total would be about 0.77 mV at ff_hot.
-
-A still column keeps its code. Over the 30-row column the charge left on Cint against the counter is 0.007
-LSB a conversion at tt, 0.004 at ss_cold and 0.027 at ff_hot (`drift_lsb_per_conversion`, frame bench), and
-the six-sample sequence, which makes more steps of 16 LSB, gives 0.005, 0.008 and 0.008.
-What the steering bench measures per conversion follows the previous ramp's direction and cancels over the
-zigzag of a still column.
+The ramp INL misses at ff_hot because the down source's count shrinks below about 0.26 V (see the curves in doc/datasheet.md).
+There the code transitions of down ramps lie up to 0.61 LSB off their end-point line. The uncounted charge per conversion follows the previous ramp's direction; the reset after
+c_max conversions keeps its sum within about 0.5 LSB. The powered-down current includes the reference
+branches of one channel, which an array shares. The saving stays near 3 because every row keeps the
+sources on from clock 0 and the comparator on from clock 151, and because of the reset after 8 conversions.
 
 The rounding phase (where a crossing on an integer LSB lands within the clock period at the first
-synchroniser flop) is printed by the sequence benches with its margin to the nearest code threshold:
-
-| corner | phase, up ramps | phase, down ramps | smallest margin |
-|---|---|---|---|
-| tt | 0.448 | 0.398 | 0.40 |
-| ss_cold | 0.654 | 0.584 | 0.35 |
-| ff_hot | 0.349 | 0.314 | 0.31 |
-
-The standby stretch row includes the reference diode branches, the always-on output branches of the
-sources, the column bias reference and the comparator reference, so it cannot reach 200 nA in a single
-channel. In an array the references are shared.
-
-The pixel's dark level is 0.645 V at tt, 0.404 V at ss_cold and 0.892 V at ff_hot (sequence benches), which
-bounds the pixel's own span. The sources settle within 33 µs at tt and 44 µs at ff_hot after the supplies
-come up, so the benches start the first row at 70 µs.
+synchroniser flop) is printed by the sequence benches: 0.450 and 0.399 (up, down) at tt, 0.660 and 0.587 at
+ss_cold, 0.350 and 0.315 at ff_hot, so the smallest margin to a code threshold is 0.31 of a period. The
+datasheet, doc/datasheet.md, gives the ports, timing and curves.
 
 ## Floorplan
 

@@ -99,6 +99,20 @@ also halves their junction leakage onto VINT.
 and the steer-off gap reached 0.51 ns at ss_cold through a slow nor3. DUMP is now driven by a nor2 and two
 inverters, which match INT's nand2 and inverter within about 10 ps.
 
+**Down cascode out of saturation at the bottom of the range.** The model's down ramps lost up to 6 % of
+their count below 0.26 V at tt and 21 % at 0.18 V at ff_hot, while the DC currents bench showed only 0.1 %.
+The down source's cascode leaves saturation there, and its channel charge then loads VINT. The bottom stack
+(inversion coefficient about 2) needs about 0.16 V itself, the cascode about 0.12 V at 85 C. Attempts, by
+raw INL of a 300-count down ramp at ff_hot on the schematic: 14/1.4 cascodes with the 2/16 bias diode
+1.79 LSB; 14/1.4 with 4/16 or 6/16 diodes 0.57; 10/1 with 3/16 0.59, with 4/16 0.50; the bottom stack as
+2 x 6 or 1 x 12 units 0.37 to 0.53 (with a bow from the compressed stack and more mismatch). The design now
+uses 10/1 cascodes with a 3/16 diode, because a 4/16 diode took the sources' own match to 2.18 % at tt. The
+model gives 0.61 LSB at ff_hot with it, and the row stays open.
+
+**Bias diode too long for its row.** A 3/16 ncas diode no longer fits upright in the reference row, so it
+lies flat in a row of its own and the sources grew 5.5 µm. In Tcl `$w5 / 2` with w5 = 3 gave 1, which left
+the diode unconnected (LVS found one net more); the script now divides by 2.0.
+
 **Gate wiring on the source nodes.** As first drawn, the switches left 0.13 to 0.155 LSB a conversion on
 Cint (extracted), against 0.0025 on the schematic. Taking the extracted wire capacitors out a group at a
 time showed that the gate lines coupled onto the source nodes, not onto VINT. The DUMP gate (0.375 fF onto

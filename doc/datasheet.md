@@ -1,0 +1,150 @@
+# ondeltaramp column channel
+
+ondeltaramp is one column channel of a small-format 3T CMOS image sensor on SKY130 at 1.8 V. It converts the
+column voltage of each row, 0.2 to 0.6 V, to an 8-bit code by a difference single-slope conversion. The
+integrating capacitor Cint keeps the previous row's value, so each row ramps only across the difference to
+the new sample, and the comparator, the sources' steering and the column bias power down for the rest of
+the 10 µs row. The clock is 100 MHz. You tile the channel at a 20 µm pitch under the pixel array and share
+the references (IREF, IBIAS, IBIAS_CMP, VRST) along the row of channels.
+
+## Operation
+
+Each row samples the column on Csh, wakes the comparator one clock after the hold and takes the sign of
+the difference between the held sample VSH and VINT. The conversion control then steers the up or the down
+source onto Cint, one count a clock, until the synchronised comparator flips. The counter state is the
+integrator's position above the reset level, and the reported code is the state less K = 3 in the ramp's
+direction, because the flip reaches the counter through the comparator, a kit buffer, an RC delay and a
+two-flop synchroniser. One LSB is IREF·T/Cint, about 1.96 mV at tt, 1.72 mV at ss_cold and 2.25 mV at
+ff_hot (the passives move with the corner), so the 0.4 V range spans about 205 codes at tt above a reset
+level of 0.18 V.
+
+| clock | action |
+|---|---|
+| 0 | row_start: column bias on, sources from their idle rail into the column, Csh tracks; on a reset row INT_RST closes |
+| 148 | INT_RST opens |
+| 150 | SH opens (hold) |
+| 151 | comparator on |
+| 162 | sign taken; one source steered onto Cint; at least K counts |
+| stop | steering back to the column, at the synchronised flip or at code 0 or 255 |
+| stop + 1 | CODE and VALID |
+| stop + 2 | sources to their idle rail, comparator and column bias off |
+
+A row is a reset row, converting from VRST, when frame_start is asserted with row_start, after rst_n, after
+a conversion that saturated at 0 or 255, when the counts since the last reset pass n_max = 512, and after
+c_max = 8 conversions. The last bound keeps the charge that each conversion leaves on Cint without being
+counted (about 0.03 LSB) from adding up over a frame. Both numbers live in cells/window.spice, which the RTL,
+the model and the noise bench read.
+
+Because every ramp runs K - 0.5 counts past its sample on average, an up ramp reports 255 for samples above
+about 252 LSB and a down ramp reports 0 for samples below about 4 LSB. Both lie outside the 0.2 to 0.6 V
+range, and a reset row reaches the low codes again.
+
+## Ports
+
+| port | direction | domain | description |
+|---|---|---|---|
+| COL | in | analog | column line of the pixel array (pixel follower output) |
+| IREF | in | VDDA | 400 nA reference current into the sources |
+| IBIAS | in | VDDA | 250 nA reference of the 2 µA column sink |
+| IBIAS_CMP | in | VDDA | 1 µA reference of the comparator |
+| VRST | in | analog | integrator reset level, 0.18 V |
+| SH_L, CMP_EN_L, SRC_EN_L, COL_EN_L, UP_L, DN_L, INT_RST_L | in | VDDD | control lines from ramp_ctrl, buffered inside by kit cells |
+| COMP_OUT | out | VDDD | delayed, buffered comparator output to ramp_ctrl |
+| VSH, VINT | out | analog | held sample and integrator, for probing only |
+| VDDA, VDDD, VSS | supply | | 1.62 to 1.98 V analog and logic supplies, ground |
+
+The conversion control rtl/ramp_ctrl.sv has the ports below. Parameters N_MAX and C_MAX come from
+cells/window.spice.
+
+| port | direction | description |
+|---|---|---|
+| clk | in | 100 MHz clock |
+| rst_n | in | asynchronous reset, active low; the next row is a reset row |
+| row_start | in | one-clock pulse at the start of each 10 µs row |
+| frame_start | in | with row_start, makes the row a reset row |
+| comp | in | COMP_OUT, asynchronous, enters a two-flop synchroniser |
+| sh, cmp_en, src_en, col_en, up, dn, int_rst | out | control lines to the channel |
+| code[7:0], valid | out | the row's code, valid for one clock |
+
+## Results
+
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-23 (`signoff run` on each
+configuration in `signoff/`). The current sources and the switches are simulated from their drawn and
+extracted layouts in every channel row. The comparator, the pixel, the column bias and the
+sample-and-hold are simulated as schematics with junction areas; the comparator's drawn layout misses its
+delay row. Model figures come from the model bench, whose parameters are measured at the same corner on the
+same netlists. The noise row is an estimate from .noise plus sampled kT/C.
+
+| row | limit | tt | ss_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|
+| six-sample sequence, worst code error | ≤ 1 LSB | 0.023 | 0.053 | 0.019 | transistors | met |
+| 30-row column after one reset, worst code error | ≤ 1 LSB | 0.025 | 0.055 | 0.112 | transistors | met |
+| dark, dark, mid-grey | ≤ 1 LSB | | | 0.859 | transistors | met |
+| average analog power, 10 µs row | ≤ 15 µW | 9.56 µW | | | transistors | met |
+| up/down current match, 30 samples | ≤ 1.5 % | 1.31 % | 1.44 % | 1.34 % | extracted sources | met |
+| comparator delay, 1.6 mV step, 0.2 and 0.6 V, -20 to 85 C | ≤ 5 ns | 2.09 to 2.51 ns | 2.45 to 2.80 ns | 1.87 to 2.26 ns | schematic | met on the schematic |
+| comparator delay on its extracted layout | ≤ 5 ns | 6.05 to 8.16 ns over all corners | | | extracted | unmet |
+| noise at 85 C referred to the column | ≤ 0.6 mV | 0.537 mV | 0.514 mV | 0.573 mV | estimate | met |
+| ramp INL over 0.2 to 0.6 V | ≤ 0.5 LSB | 0.468 | 0.073 | 0.614 | model | unmet at ff_hot |
+| model against transistors, six samples | ≤ 1 LSB | 0 | | | both | met |
+| uncounted charge per conversion (own row) | ≤ 0.02 LSB | 0.037 | 0.057 | 0.067 | transistors | unmet |
+| logic bench failures | 0 | 0 | | | Verilator | met |
+| unknown outputs after reset | 0 | 0 | | | Icarus | met |
+| flow violations (routing DRC, antenna, unrouted) | 0 | 0 | | | OpenROAD | met |
+| worst slack, slow / fast library, 5 % derate | ≥ 0 ns | 0.365 / 0.195 ns | | | OpenROAD | met |
+| energy saving on 30 x 40 frames (stretch) | ≥ 5 | 3.15 | 3.30 | 3.03 | model | unmet |
+| powered-down current at 85 C (stretch) | ≤ 200 nA | 3070 nA | 3047 nA | 3137 nA | transistors | unmet |
+
+The ramp INL misses at ff_hot because the down source's count shrinks below about 0.26 V (see the curves).
+There the code transitions of down ramps lie up to 0.61 LSB off their end-point line. The uncounted charge per conversion follows the previous ramp's direction; the reset after
+c_max conversions keeps its sum within about 0.5 LSB. The powered-down current includes the reference
+branches of one channel, which an array shares. The saving stays near 3 because every row keeps the
+sources on from clock 0 and the comparator on from clock 151, and because of the reset after 8 conversions.
+
+## Curves
+
+The curves below are drawn by `make datasheet-plots` from the run folders that `make check` leaves in
+`build/signoff/`. Those in this document come from the clean-clone run named under Results.
+
+![One count against VINT for each source and corner (model bench, extracted sources)](currents.png)
+
+The down source's count shrinks below about 0.26 V, where its low-voltage cascode leaves saturation. This
+sets the ramp INL at ff_hot.
+
+![Comparator delay for a 1.6 mV step against temperature and common mode (schematic in the channel)](comparator_delay.png)
+
+![Noise terms referred to the column at 85 C (noise bench, an estimate from .noise plus kT/C)](noise.png)
+
+![Average analog power at a 10 µs row against the step from the previous row (model bench energies)](power.png)
+
+![The 30-row column at tt on transistors and on the model of the same corner](frame_codes.png)
+
+The pixel's dark level bounds its span. It is 0.645 V at tt, 0.404 V at ss_cold and 0.892 V at ff_hot
+(sequence benches), so at ss_cold a 3T pixel spans only about 0.2 to 0.4 V of the channel's range.
+
+## Layout
+
+The current sources, the switches and the comparator are drawn by Magic scripts in `layout/` from the
+kit's device generators. Each block is at most 20 µm wide and they stand in one column:
+
+| block | width | height | in the channel's figures |
+|---|---|---|---|
+| isrc | 18.56 µm | 434.2 µm | extracted |
+| switches | 10.96 µm | 13.36 µm | extracted |
+| comparator | 19.29 µm | 94.7 µm | schematic (its extracted delay misses 5 ns) |
+| Cint, Csh | 19.28 µm | about 53 µm each | two 19 x 26 µm MIM units each |
+| ramp_ctrl (OpenROAD, sky130_fd_sc_hd) | 20 µm | 432.5 µm | RTL in every transient |
+
+![Current sources](isrc_layout.png)
+
+![Switches](switches_layout.png)
+
+![Comparator](comparator_layout.png)
+
+## Using the model
+
+The model converts frames for system studies. Run the bench `model` at a corner to measure its figures
+into `model_parameters.txt`, then convert your own columns with `ondeltaramp.model.Model.run_column`. The
+model carries the sources' currents against VINT, the comparator's offset against the column level, the
+rounding phase, the source node's share at steer-on, the fixed charge per conversion and the noise terms,
+and it applies the reset rules of the logic exactly.
