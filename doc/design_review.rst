@@ -231,8 +231,10 @@ current sources drawn and extracted.
        its channel charge then loads VINT, and the bottom stack (saturation at about 0.16 V) leaves no
        room for it at the bottom of the 0.2 V range. Down ramps near the bottom of the range lose counts.
      - serious
-     - Open. A smaller cascode and a lower cascode bias halve the loss; a cascode that stays saturated
-       at 0.2 V over the corners needs the range raised or a gain-boosted cascode.
+     - Open. A smaller cascode and a lower cascode bias halve the loss. A regulated cascode took the
+       model to 0.28 LSB at ff_hot on the schematic, but its amplifier's noise took the column noise to
+       0.68 mV, and a slower loop that met the noise lost the bottom of the ramp again. The plain cascode
+       stays.
      - model bench (ramp_inl_down_lsb at every corner); the row ramp_inl stays in signoff/pending
    * - R17
      - With R12's fixes a still column still gained 0.028 LSB a conversion at ff_hot, where the rounding

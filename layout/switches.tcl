@@ -117,8 +117,8 @@ proc vssline {y} {
 ring psd psc 0.2 0.2 [expr {2 * $cx - 0.2}] $ytop
 
 # Draw one steering switch: source, gate, middle, middle gate, middle, gate, source. The source strips go to
-# a metal3 bar into the source track, the middle strips to metal2 lines towards the centre line (below, and
-# above when asked), and the gates, joined below, to a metal2 line away from it.
+# a metal3 bar into the source track, the middle strips to metal2 lines towards the centre line (below or
+# above, as asked), and the gates, joined below, to a metal2 line away from it.
 proc steering {name cell side y middle} {
     global cx offiup offgate
     place $cell $name [hx $side 0] $y [expr {$side > 0 ? "h" : ""}]
@@ -137,7 +137,8 @@ proc steering {name cell side y middle} {
         hwire m2 [expr {$y + $direction * 1.2}] [hx $side 0] $cx
     }
 
-    # The middle net covers the gate joiner, so that the source bar sees only the gate ends
+    # A metal2 plate covers the gate joiner, so that the source bar sees only the gate ends. DUMP's plate is
+    # its middle net (COL), INT's is tied to VSS below, because VINT must not face the source node.
     rect m2 [hx $side -1.0] [expr {$y - 0.35}] [hx $side 1.0] [expr {$y - 0.9}]
 
     # Gates
@@ -151,8 +152,11 @@ proc steering {name cell side y middle} {
 # DUMP are therefore drawn alike, each gate line faces only its own source, and the dummy gate runs under VINT
 # and above VSS, out of sight of the source.
 foreach side {-1 1} half {up dn} {
-    steering ${half}_int $steer $side $ya {-1 1}
+    steering ${half}_int $steer $side $ya 1
     steering ${half}_dump $dump $side $yb -1
+
+    # Tie INT's gate plate down to the VSS line
+    vwire m2 [hx $side 0] [expr {$yb + 1.2}] [expr {$ya - 0.9}]
 
     # Dummy gate up on metal1 under the VINT line, then out above it
     rect m1 [hx $side -0.145] [expr {$ya + 0.375}] [hx $side 0.145] [expr {$ya + 1.96}]

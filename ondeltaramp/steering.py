@@ -31,7 +31,7 @@ def conversions(corner, comparator):
     column = [(0.0, bench.VRST)]
     position = 0
     plan = [("up", FIRST_COUNTS)] + CONVERSIONS
-    before, after = [], []
+    ends = []
     for row, (direction, counts) in enumerate(plan):
         start = TRANSFER_FIRST + row * TRANSFER_ROW
         sign = 1 if direction == "up" else -1
@@ -46,14 +46,16 @@ def conversions(corner, comparator):
         # Hold the column where the sample of this conversion would be
         level = bench.VRST + (position - sign * (CODE_CORRECTION - 0.5)) * NOMINAL_LSB
         column += [(start - 10e-9, column[-1][1]), (start, level)]
-        before.append(clock_edge(start, 150) - 20e-9)
-        after.append(clock_edge(start, stop + 20))
+        ends.append(clock_edge(start, stop + 20))
     finish = TRANSFER_FIRST + len(plan) * TRANSFER_ROW
 
-    # Take VINT before the wake-up and after the power-down of each conversion
+    # Take VINT from the end of one conversion to the end of the next
+    # The source nodes fall to VRST with SRC_EN after the power-down and return to the column when the
+    # next row starts, and both edges couple onto VINT. Only a whole row holds both.
     tag = "steering" if comparator else "steering_quiet"
     waves = channel_stimulus(corner, tag, events, column, "", ["v(vint)", "v(col)"], finish)
-    changes = waves.at("vint", np.array(after[1:])) - waves.at("vint", np.array(before[1:]))
+    ends = np.array(ends)
+    changes = waves.at("vint", ends[1:]) - waves.at("vint", ends[:-1])
     results = {}
     for direction in ("up", "down"):
         rows = [index for index, (name, _) in enumerate(CONVERSIONS) if name == direction]

@@ -109,6 +109,33 @@ raw INL of a 300-count down ramp at ff_hot on the schematic: 14/1.4 cascodes wit
 uses 10/1 cascodes with a 3/16 diode, because a 4/16 diode took the sources' own match to 2.18 % at tt. The
 model gives 0.61 LSB at ff_hot with it, and the row stays open.
 
+**Regulated down cascode (not adopted).** A fourth attempt held n4k at the diode's n2k with a small
+amplifier driving a 1/0.5 cascode: 2/1 PMOS followers in their own wells lift both nodes by about 0.6 V into
+a 2/2 NMOS pair with a 1/4 PMOS mirror and a 133 nA tail, compensated by 50 fF on the cascode gate. Figures
+on the schematic, with `signoff sim` of each bench:
+
+| Bench, corner | Plain cascode | With the loop (schematic) |
+|---|---|---|
+| model, ff_hot: ramp_inl_down_lsb | 0.614 (CI, extracted) | 0.284 |
+| model, tt: ramp_inl_down_lsb | 0.468 (CI, extracted) | 0.147 |
+| steering, tt: uncounted_down_lsb (window from before the wake-up) | +0.024 (schematic) | +0.003 |
+| noise, ff_hot: source_down_noise_mv | 0.359 (schematic) | 0.526 |
+| noise, ff_hot: column_noise_mv | 0.574 (schematic) | 0.681 |
+
+The loop also showed what sets the sources' share at steer-on. The long bottom stack sits near the edge of
+saturation, so its channel charge moves with its drain, and a step on the output reaches that drain through
+the cascode's finite gain. In a deck of the source alone (ff, 85 C, ideal 2 pF) the stack took about 15 nA of
+the 400 nA while n4k fell 3 mV in 200 ns. The loop holds the drain still and removes that share.
+
+The noise is what stops it. The loop peaks near 1 to 3 MHz, and inside its bandwidth the pair's noise sits
+on n4k and reaches the output through the same channel charge. A slower loop (three tail units, 8/2 pair,
+4/0.5 cascode, 800 fF) brought the noise to 0.599 mV at ff_hot, but the bottom of the down ramp then lagged
+again (end-point INL of the crossing times in the source deck 0.41 counts, against 0.38 with the fast loop
+and 0.81 without a loop), and at ss_cold the down source stalled in the steering bench (down LSB 0.61 mV).
+A reset window of 384 counts instead of 512 gains about 0.02 mV (0.577 mV with the slow loop), which is not
+enough margin for the drawn comparator. The design keeps the plain cascode. An amplifier that takes over only
+near the bottom of the range, or one with several times the current, are the next candidates.
+
 **Bias diode too long for its row.** A 3/16 ncas diode no longer fits upright in the reference row, so it
 lies flat in a row of its own and the sources grew 5.5 µm. In Tcl `$w5 / 2` with w5 = 3 gave 1, which left
 the diode unconnected (LVS found one net more); the script now divides by 2.0.
@@ -137,6 +164,30 @@ run of steps in one direction it adds up. With the drawn switches the steering b
 conversion at tt. The 30-row column at ff_hot still read one code low from row 12, so the logic now also
 resets the integrator after c_max = 8 conversions (cells/window.spice), which bounds the sum at about 0.2 LSB
 at ff_hot.
+
+**Source nodes facing VINT.** In the channel the drawn switches read about 0.02 LSB a conversion lower than
+their schematic in both directions, although their own bench (switches_charge, ideal sources) stayed at 0.002
+to 0.004. Taking the extracted wire capacitors out a group at a time showed that nearly all of it came from
+the source nodes' coupling onto VINT (0.566 fF from IUP, 0.560 fF from IDN). A source node sits at the column
+level while its source dumps and falls to VRST when SRC_EN falls. The steering bench took VINT from before the
+wake-up to after the power-down, which holds that fall but not the rise at the start of the next row, so it
+counted charge that comes back a row later. The bench now takes VINT from the end of one conversion to the
+end of the next, which holds both edges. VINT also leaves each INT switch upwards only, and the plate over
+INT's gate joiner is tied to VSS instead of VINT, which takes the coupling to 0.292 and 0.285 fF. Most of the
+rest is the switch's own strips, 0.145 fF with nothing drawn over them. The switches' own row reads 0.0026 to
+0.0049 LSB after the change.
+
+The table gives steering_charge in LSB a conversion, up and down, from `signoff sim` of the steering bench
+with the sources and switches extracted and the comparator's schematic.
+
+| Corner | Old window, earlier switches (CI) | Whole-row window, switches as drawn now |
+|---|---|---|
+| tt | -0.037, +0.005 | -0.014, +0.030 |
+| ss_cold | worst 0.057 | +0.019, +0.082 |
+| ff_hot | worst 0.067 | -0.048, -0.034 |
+
+In the whole-row window the down conversions at ss_cold read higher than in the old one, and the cause was
+not studied. The row stays open. The sources' own share is described under the regulated down cascode above.
 
 ## Comparator
 
