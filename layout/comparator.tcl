@@ -1,7 +1,8 @@
 # Comparator layout
 
 # Devices stand in one column on the left, each net runs on its own metal3 track on the right, and
-# every terminal reaches its track on a metal2 stub of its own row.
+# every terminal reaches its track on a metal2 stub of its own row. The later stages' nets run on
+# short tracks inside the column instead, because a few fF of wire there set the delay.
 
 units internal
 snap internal
@@ -34,13 +35,21 @@ proc device {name type w l nf x y {topc 1} {botc 1}} {
 }
 
 # Tracks and stubs
-set tracks {y VSS x VDDA mir d1 d2 COMP s1 enb pbias VSH VINT CMP_EN nm IBIAS}
+# The inputs lie between the supply tracks, away from the lines that switch at wake-up (pbias,
+# CMP_EN, enb, s1), which would otherwise kick them by a few mV through the track sidewalls.
+set tracks {VSS VSH VINT VDDA d1 IBIAS d2 nm s1 pbias enb CMP_EN}
 set track_left 8.6
 set track_pitch 0.7
 array set span {}
 
+# Local tracks of the later stages, COMP and y on the left, x and mir on the right. Keep COMP
+# away from x and y away from mir: both pairs close a positive loop through the later stages,
+# and 0.4 fF from COMP to x peaked the open-loop gain near 200 MHz.
+array set local {COMP 1.2 y 2.8 x 5.0 mir 6.8}
+
 proc track_x {net} {
-    global tracks track_left track_pitch
+    global tracks track_left track_pitch local
+    if {[info exists local($net)]} {return $local($net)}
     return [expr {$track_left + $track_pitch * [lsearch $tracks $net]}]
 }
 
@@ -165,13 +174,29 @@ proc dual_wide {name type w l x y left middle right leftgate rightgate} {
     device $name $type $w $l 2 $x $y
     set half [expr {$w / 2.0}]
     set gap [padgap $type]
+    set step [expr {max($w / 3.0, 0.5)}]
     stub $rightgate [finger $x $l 2 2] [expr {$y + $half + $gap + 0.1}]
-    stub $left [strip $x $l 2 0] [expr {$y + $w / 3.0}]
+    stub $left [strip $x $l 2 0] [expr {$y + $step}]
     stub $middle [strip $x $l 2 1] $y
-    stub $right [strip $x $l 2 2] [expr {$y - $w / 3.0}]
+    stub $right [strip $x $l 2 2] [expr {$y - $step}]
     stub $leftgate [finger $x $l 2 1] [expr {$y - $half - $gap - 0.1}]
     padfill [finger $x $l 2 1] [expr {$y + $half + $gap}] up
     padfill [finger $x $l 2 2] [expr {$y - $half - $gap}] down
+}
+
+# Two lvt fingers with every strip on enb and both gates on the input; the generator
+# contacts the first gate below and the second above
+proc canceller {name w x y input} {
+    device $name sky130_fd_pr__nfet_01v8_lvt $w 0.15 2 $x $y
+    foreach k {0 1 2} {via1 [strip $x 0.15 2 $k] $y}
+    paintbox metal2 [strip $x 0.15 2 0] [expr {$y - 0.16}] [strip $x 0.15 2 2] [expr {$y + 0.16}]
+    stub enb [strip $x 0.15 2 2] $y
+    set top [expr {$y + $w / 2.0 + 0.275}]
+    set low [expr {$y - $w / 2.0 - 0.275}]
+    padfill [finger $x 0.15 2 2] $top up
+    stub $input [finger $x 0.15 2 2] [expr {$top + 0.1}]
+    padfill [finger $x 0.15 2 1] $low down
+    stub $input [finger $x 0.15 2 1] [expr {$low - 0.1}]
 }
 
 # Group guard ring centred on a box
@@ -221,8 +246,8 @@ proc group_end {} {
 group_begin n
 
 # bias diode
-set y [next 2.6 2.6]
-single pb sky130_fd_pr__pfet_01v8 4 0.35 $column $y pbias VDDA pbias
+set y [next 2.2 2.2]
+single pb sky130_fd_pr__pfet_01v8 3.2 0.35 $column $y pbias VDDA pbias
 
 # tail, four fingers
 set y [next 3.6 3.6]
@@ -331,68 +356,60 @@ dual_long cross sky130_fd_pr__nfet_01v8_lvt 0.5 0.3 $column $y d1 VSS d2 d2 d1
 set y [next 1.32 1.32]
 dual hold sky130_fd_pr__nfet_01v8 0.42 0.15 $column $y d1 VSS d2 enb enb
 
+# output hold on x
+set y [next 0.9 1.3]
+narrow nx sky130_fd_pr__nfet_01v8 0.42 0.15 $column $y x VSS enb
+
 # second stage
-set y [next 1.5 1.5]
+set y [next 1.7 1.7]
 dual_wide n78 sky130_fd_pr__nfet_01v8_lvt 1.8 0.3 $column $y mir VSS x d2 d1
 
-# output hold on x and output gate pull-down
-set y [next 1.32 1.32]
-dual nxo sky130_fd_pr__nfet_01v8 0.42 0.15 $column $y x VSS COMP enb enb
-
 # third stage
-set y [next 1.0 1.4]
-narrow ny sky130_fd_pr__nfet_01v8_lvt 0.76 0.3 $column $y y VSS d2
+set y [next 1.55 1.55]
+single ny sky130_fd_pr__nfet_01v8_lvt 1.9 0.3 $column $y y VSS d2
 
-# output gate pull-down on y
-set y [next 0.9 1.3]
-narrow no1 sky130_fd_pr__nfet_01v8 0.5 0.15 $column $y COMP VSS y
+# output gate pull-downs on y and enb, sharing COMP
+set y [next 1.32 1.32]
+dual no sky130_fd_pr__nfet_01v8 0.42 0.15 $column $y VSS COMP VSS y enb
+set shield_tap [expr {$y + 0.21 + 0.95}]
 
 group_end
 
 # PMOS half of the later stages
 group_begin n
 
-# bias pull-up and third stage
-set y [next 1.32 1.32]
-dual pupy sky130_fd_pr__pfet_01v8 0.42 0.15 $column $y pbias VDDA y CMP_EN x
+# third stage and the second-stage output, sharing VDDA so that x stays within one row
+set y [next 1.62 1.62]
+dual p8py sky130_fd_pr__pfet_01v8 1.0 0.15 $column $y y VDDA x x mir
 
 # output gate pull-up, a series pair around the nor node
-set y [next 1.62 1.62]
-dual po sky130_fd_pr__pfet_01v8 1 0.15 $column $y VDDA "" COMP enb y
+set y [next 1.87 1.87]
+dual po sky130_fd_pr__pfet_01v8 1.5 0.15 $column $y VDDA "" COMP enb y
 
-# second-stage mirror
-set y [next 1.62 1.62]
-dual p78 sky130_fd_pr__pfet_01v8 1 0.15 $column $y mir VDDA x mir mir
+# second-stage mirror diode
+set y [next 1.1 1.5]
+narrow p7 sky130_fd_pr__pfet_01v8 1.0 0.15 $column $y mir VDDA mir
 
-# enable inverter pull-up
-set y [next 1.0 1.4]
-narrow pe sky130_fd_pr__pfet_01v8 0.84 0.15 $column $y enb VDDA CMP_EN
+# bias pull-up and enable inverter pull-up
+set y [next 1.54 1.54]
+dual pupe sky130_fd_pr__pfet_01v8 0.84 0.15 $column $y pbias VDDA enb CMP_EN CMP_EN
 
 group_end
 
 # complementary charge and bias branch
 group_begin p
 
-# complementary charge: all strips on enb, odd fingers on VSH, even fingers on VINT
-set y [next 1.85 1.85]
-device kick sky130_fd_pr__nfet_01v8_lvt 2.5 0.15 4 $column $y
-foreach k {0 1 2 3 4} {via1 [strip $column 0.15 4 $k] $y}
-paintbox metal2 [strip $column 0.15 4 0] [expr {$y - 0.16}] [strip $column 0.15 4 4] [expr {$y + 0.16}]
-stub enb [strip $column 0.15 4 4] $y
-set top [expr {$y + 1.525}]
-set low [expr {$y - 1.525}]
-paintbox metal1 [expr {[finger $column 0.15 4 2] - 0.145}] [expr {$top - 0.115}] \
-    [expr {[finger $column 0.15 4 4] + 0.145}] [expr {$top + 0.115}]
-stub VINT [finger $column 0.15 4 4] [expr {$top + 0.1}]
-paintbox metal1 [expr {[finger $column 0.15 4 1] - 0.145}] [expr {$low - 0.115}] \
-    [expr {[finger $column 0.15 4 3] + 0.145}] [expr {$low + 0.115}]
-stub VSH [finger $column 0.15 4 3] [expr {$low - 0.1}]
+# complementary charge, one input each
+set y [next 1.8 1.8]
+canceller kickint 2.4 $column $y VINT
+set y [next 2.0 2.0]
+canceller kicksh 2.8 $column $y VSH
 
 # bias switch, mirror and reference diode
 set y [next 1.1 1.0]
 single ns sky130_fd_pr__nfet_01v8 1 0.15 $column $y pbias nm CMP_EN
-set y [next 5.85 5.75]
-single nm sky130_fd_pr__nfet_01v8 10.5 2 $column $y nm VSS IBIAS
+set y [next 7.0 6.9]
+single nm sky130_fd_pr__nfet_01v8 12.6 2 $column $y nm VSS IBIAS
 set y [next 1.6 1.45]
 single nr sky130_fd_pr__nfet_01v8 2 2 $column $y IBIAS VSS IBIAS
 
@@ -415,12 +432,21 @@ foreach group $groups {
 }
 
 # tracks over each net's stubs
-foreach net $tracks {
+foreach net [concat $tracks [array names local]] {
     set tx [track_x $net]
     set low [expr {[lindex $span($net) 0] - 0.19}]
     set high [expr {[lindex $span($net) 1] + 0.19}]
     paintbox metal3 [expr {$tx - 0.17}] $low [expr {$tx + 0.17}] $high
 }
+
+# Shield x from y with a VSS line between their tracks, tapped on the left VSS stub of the output
+# gate's pull-downs. Unshielded, the 0.45 fF between the tracks is multiplied by the third stage's
+# gain and adds 0.7 ns.
+set shield_x [expr {([track_x x] + [track_x y]) / 2.0}]
+set low [expr {max([lindex $span(x) 0], [lindex $span(y) 0]) - 0.19}]
+set high [expr {min([lindex $span(x) 1], [lindex $span(y) 1]) + 0.19}]
+paintbox metal3 [expr {$shield_x - 0.17}] $low [expr {$shield_x + 0.17}] $high
+via2 $shield_x $shield_tap
 
 # ports on their tracks, in the subcircuit's order
 set index 1

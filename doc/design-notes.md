@@ -177,10 +177,42 @@ inverter trips at an NMOS-set level, so the offset moved from -1.2 to +3.7 mV. A
 of the second-stage devices now tracks the balance point.
 
 **Later stages resized for the drawn wire.** Shorter local tracks and later stages sized for the drawn
-wire loads brought the extracted delay within 5 ns, but they raised the comparator's noise at ff_hot from
-0.35 to 0.42 mV and the channel's estimate to 0.621 mV, over the 0.6 mV limit, and the extracted lag fell to
-1.0 to 1.2 ns at ff_hot, which took the rounding phase to 0.16. That version is not used; the comparator
-stays as it was, with its extracted delay of 6.05 to 8.16 ns pending.
+wire loads brought the extracted delay within 5 ns, but they raised the channel's noise estimate at ff_hot
+to 0.621 mV on the schematic, over the 0.6 mV limit. The channel then kept the older comparator, whose
+extracted delay was 6.05 to 8.16 ns.
+
+**Parasitic loop from COMP to x.** In that layout COMP's track ran 1.6 µm from x's track, and the 0.42 fF
+between them closes a positive loop through the third stage and the output gate. With the extracted
+comparator in the noise bench the open-loop gain peaked at about 200 MHz, and the comparator's own noise at
+ff_hot came to 2.33 mV. The loop had also been hiding part of the delay. Without it the redraw's extracted
+delay rose from 4.0 to 6.2 ns at ss_cold, -20 C and 0.6 V. The local tracks now run COMP and y on the left
+of the devices and x and mir on the right, so that neither COMP and x nor y and mir run side by side.
+
+**Third-stage Miller capacitance on x.** With x and y on either side of the devices, 0.45 fF remained
+between their tracks and added 0.7 ns through the third stage's gain. A VSS line between the two tracks,
+tapped on a VSS stub of the output gate's pull-downs, takes it to ground instead.
+
+**Delay set by the wire on x.** x carries about 6 fF of wire against 2 fF of devices, and after a 16 mV
+overload it must slew about 0.5 V to the third stage's trip with the small current that a 1.6 mV step
+leaves. The tail now runs at about 50 µA (NM 12.6/2 instead of 8.4/2), and the second stage at 1.3 times
+the preamplifier loads (N7 and N8 1.8/0.3, P7 and P8 1/0.15), with PY and NY scaled to match. The
+comparator draws 102 to 133 µA while enabled over the three corners, against 60 to 76 µA at ss_cold
+before. The larger tail raises the common part of the wake-up kick at tt and 0.4 V from 0.26 to 0.48 mV
+(kick bench), while the difference between VSH and VINT stays near 0.2 mV and the charge left after a
+conversion stays under 1 µV. Its extracted delay is 2.65 to
+4.21 ns over the 18 points (worst at ss_cold, -20 C and 0.6 V, `signoff run signoff/comparator.toml`).
+
+The channel now simulates the comparator's extracted layout. Its own noise at 85 C is then lower than that
+of the older comparator on its schematic at every corner (`signoff sim signoff/channel.toml noise --corner C`,
+with the older figures from the same bench on the previous channel). Note that the new comparator's
+schematic alone gives more (0.390 mV at ff_hot and a channel total of 0.602 mV), because without its wire
+the later stages have more bandwidth to integrate noise over.
+
+| corner | comparator_noise_mv, older (schematic) | comparator_noise_mv, drawn (extracted) | column_noise_mv, drawn |
+|---|---|---|---|
+| tt | 0.288 | 0.206 | 0.498 |
+| ss_cold | 0.250 | 0.178 | 0.483 |
+| ff_hot | 0.346 | 0.250 | 0.522 |
 
 ## Benches and flow
 
