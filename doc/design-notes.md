@@ -136,6 +136,40 @@ A reset window of 384 counts instead of 512 gains about 0.02 mV (0.577 mV with t
 enough margin for the drawn comparator. The design keeps the plain cascode. An amplifier that takes over only
 near the bottom of the range, or one with several times the current, are the next candidates.
 
+**Down cascode helped only near the bottom (not adopted).** A loop that stays off at mid-range cannot add
+noise at 0.4 V, but it also cannot mend the ramp. In a deck of the source alone (ff, 85 C, 2 pF from 0.66 V)
+n4k does not hold until a knee. It falls steadily, by 1 mV at 0.4 V, 2 mV at 0.3 V and 4.7 mV at 0.2 V, and the
+crossing times bow over the whole range. An ideal amplifier with a dead zone (a behavioral source on a
+1/0.5 cascode beside xn4k) showed this. Holding n4k at n2k everywhere left an end-point INL of the 2.5 mV crossing times of 0.42 counts, against 1.16 with the plain cascode.
+With a 2 mV dead zone it left 0.98, and with 4 mV 1.24, while the cascode and amplifier mismatch alone is a
+few millivolts. A dead zone therefore cannot be set wide enough for mismatch and narrow enough for the INL.
+
+The plain cascode has no better size either. In the same deck 5/1, 20/1, 10/0.5, 10/1.5, 10/2, 20/2 and
+3/0.5 (ncas diode re-sized to keep n4k) gave 1.07 to 2.6 counts, and 3/16 for the ncas diode lies between
+2/16 and 4/16, which both read worse.
+
+A full loop with more current and a larger capacitor reaches the INL but not the noise. Figures on the
+schematic, from `signoff sim signoff/channel.toml BENCH --corner C --schematic` (startup from
+`signoff/isrc.toml`). The loop has 2/1 followers on 4/16 bias sources, four 1.2/18 tail units in parallel, an
+8/2 pair, a 4/4 mirror, a 2/0.5 cascode and 800 fF:
+
+| Bench, corner | Plain cascode | Full loop, 800 fF |
+|---|---|---|
+| model, ff_hot: ramp_inl_down_lsb | 0.595 | 0.317 |
+| model, tt: ramp_inl_down_lsb | 0.459 | 0.173 |
+| noise, ff_hot: column_noise_mv | 0.574 | 0.596 |
+| noise, tt: column_noise_mv | 0.538 | 0.561 |
+| noise, ss_cold: column_noise_mv | 0.515 | 0.539 |
+| startup, ss_cold: idn_na | 390.7 | 12.3 |
+
+At ss_cold and 1.62 V the loop settles with the cascode off and the down current near 12 nA, so the model
+bench finds no comparator flips. In that operating point the pair's tail node sits within 10 mV of the
+mirror node, so the pair has no headroom. The pair's noise on n4k reaches the output through the stack's
+channel charge over the loop's bandwidth, and it fell only slowly as the capacitor grew: 0.596 mV at ff_hot
+with 800 fF, 0.590 mV with 1.8 pF and 0.588 mV with 3.2 pF (six tail units). Raising n2k and n4k with a
+narrower ncas diode also lowers the noise (0.587 mV with the 50 fF loop and a 0.5/16 diode), but n4k then
+sits near 0.2 V and the loop has no headroom at the bottom of the range.
+
 **Bias diode too long for its row.** A 3/16 ncas diode no longer fits upright in the reference row, so it
 lies flat in a row of its own and the sources grew 5.5 µm. In Tcl `$w5 / 2` with w5 = 3 gave 1, which left
 the diode unconnected (LVS found one net more); the script now divides by 2.0.
