@@ -138,10 +138,10 @@ near the bottom of the range, or one with several times the current, are the nex
 
 **Down cascode helped only near the bottom (not adopted).** A loop that stays off at mid-range cannot add
 noise at 0.4 V, but it also cannot mend the ramp. In a deck of the source alone (ff, 85 C, 2 pF from 0.66 V)
-n4k does not hold until a knee. It falls steadily, by 1 mV at 0.4 V, 2 mV at 0.3 V and 4.7 mV at 0.2 V, and the
-crossing times bow over the whole range. An ideal amplifier with a dead zone (a behavioral source on a
-1/0.5 cascode beside xn4k) showed this. Holding n4k at n2k everywhere left an end-point INL of the 2.5 mV crossing times of 0.42 counts, against 1.16 with the plain cascode.
-With a 2 mV dead zone it left 0.98, and with 4 mV 1.24, while the cascode and amplifier mismatch alone is a
+n4k does not hold until a knee. It falls steadily, by 1 mV at 0.4 V, 2 mV at 0.3 V and 4.7 mV at 0.2 V,
+and the crossing times bow over the whole range. An ideal amplifier with a dead zone (a behavioral source
+on a 1/0.5 cascode beside xn4k) showed this. Holding n4k at n2k everywhere left an end-point INL of the
+2.5 mV crossing times of 0.42 counts, against 1.16 with the plain cascode. With a 2 mV dead zone it left 0.98, and with 4 mV 1.24, while the cascode and amplifier mismatch alone is a
 few millivolts. A dead zone therefore cannot be set wide enough for mismatch and narrow enough for the INL.
 
 The plain cascode has no better size either. In the same deck 5/1, 20/1, 10/0.5, 10/1.5, 10/2, 20/2 and
