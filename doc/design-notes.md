@@ -299,6 +299,12 @@ the later stages have more bandwidth to integrate noise over.
 | ss_cold | 0.250 | 0.178 | 0.483 |
 | ff_hot | 0.346 | 0.250 | 0.522 |
 
+**Lag delay for the drawn comparator.** With the drawn comparator the rounding phases moved later, to
+0.489 and 0.443 (up, down) at tt, 0.778 and 0.685 at ss_cold and 0.383 and 0.358 at ff_hot (model bench
+in `signoff sim`), which left 0.22 of a period at ss_cold. The lag resistor is now 42/0.35 instead of
+72/0.35, which gives 0.429 and 0.397 at tt, 0.679 and 0.614 at ss_cold and 0.339 and 0.323 at ff_hot, a
+smallest margin of 0.32 of a period.
+
 ## Benches and flow
 
 **Comparator kick in the offset.** The first offset bench drove VINT from a source, so the comparator's
