@@ -170,6 +170,28 @@ with 800 fF, 0.590 mV with 1.8 pF and 0.588 mV with 3.2 pF (six tail units). Rai
 narrower ncas diode also lowers the noise (0.587 mV with the 50 fF loop and a 0.5/16 diode), but n4k then
 sits near 0.2 V and the loop has no headroom at the bottom of the range.
 
+**Regulated down cascode, drawn (not adopted).** With the drawn comparator the channel's noise fell to 0.52 mV
+at ff_hot, which left room for a loop, so one was drawn into the sources (18.56 x 484.8 µm against 434.2 µm).
+It has low-Vt 8/4 followers, each in its own well on a 4/16 bias source, an lvt 8/2 pair on four 1.2/18 tail
+units, an 8/2 PMOS mirror, 200 fF on the gate of a 2/0.5 cascode. Standard-Vt followers lifted the inputs by
+1.1 V at ss_cold, where the pair had no drain headroom and the loop settled with the cascode off. Low-Vt
+followers with a low-Vt pair keep the tail at 0.15 V (ff, 85 C) to 0.30 V (ss, -20 C). 2/1 followers set n4k
+a few millivolts off n2k, and the match then failed (4.5 % at ss_cold on the schematic).
+
+The loop leaves n2k where the ncas diode puts it, and that decides between two rows. n2k is about 0.105 V at
+ss_cold and 0.14 V at ff_hot. At ss_cold the bottom stacks are then barely saturated, so the amplifier's
+offset moves the down current, and at ff_hot a higher n2k leaves the loop no room at 0.2 V. Figures with the
+sources, switches and comparator extracted, from `signoff sim` of each bench (30 samples for the match):
+
+| ncas diode | current_match tt / ss_cold / ff_hot | ramp_inl_down_lsb tt / ff_hot | column_noise_mv ff_hot |
+|---|---|---|---|
+| 3/16 (as now) | 0.93 / 1.94 / 1.03 % | 0.16 / 0.23 (sources as schematic) | 0.564 |
+| 2.5/16 | ss_cold 1.68 % | 0.195 / 0.362 | |
+| 2/16 | 0.88 / 1.22 / 0.75 % | ff_hot 0.648 | 0.548 |
+
+No diode meets both rows, so the plain cascode stays. A bias for n2k that falls with temperature (a cascode
+in stronger inversion over a weaker diode) or larger followers are the next candidates.
+
 **Bias diode too long for its row.** A 3/16 ncas diode no longer fits upright in the reference row, so it
 lies flat in a row of its own and the sources grew 5.5 µm. In Tcl `$w5 / 2` with w5 = 3 gave 1, which left
 the diode unconnected (LVS found one net more); the script now divides by 2.0.
