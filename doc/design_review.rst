@@ -233,8 +233,9 @@ current sources drawn and extracted.
      - serious
      - Open. A smaller cascode and a lower cascode bias halve the loss. A regulated cascode took the
        model to 0.28 LSB at ff_hot on the schematic, but its amplifier's noise took the column noise to
-       0.68 mV, and a slower loop that met the noise lost the bottom of the ramp again. The plain cascode
-       stays.
+       0.68 mV, and a slower loop that met the noise lost the bottom of the ramp again. With the drawn
+       comparator's lower noise a drawn loop reached 0.36 LSB at ff_hot, but only with a cascode bias
+       under which the sources' match missed at ss_cold (1.68 %). The plain cascode stays.
      - model bench (ramp_inl_down_lsb at every corner); the row ramp_inl stays in signoff/pending
    * - R17
      - With R12's fixes a still column still gained 0.028 LSB a conversion at ff_hot, where the rounding
