@@ -129,42 +129,43 @@ Run both into `build/logic`:
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-23 (`signoff run` on each
-configuration in `signoff/`). The current sources and the switches are simulated from their drawn and
-extracted layouts in every channel row. The comparator, the pixel, the column bias and the
-sample-and-hold are simulated as schematics with junction areas; the comparator's drawn layout misses its
-delay row. Model figures come from the model bench, whose parameters are measured at the same corner on the
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-24, at commit 7c2f8a7
+(`signoff run` on each configuration in `signoff/`, 1231 s on 8 cores). The current sources, the switches
+and the comparator are simulated from their drawn and extracted layouts in every channel row. The pixel,
+the column bias and the sample-and-hold are simulated as schematics with junction areas. Model figures come from the model bench, whose parameters are measured at the same corner on the
 same netlists. The noise row is an estimate from .noise plus sampled kT/C.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| six-sample sequence, worst code error | ≤ 1 LSB | 0.023 | 0.053 | 0.019 | transistors | met |
-| 30-row column after one reset, worst code error | ≤ 1 LSB | 0.025 | 0.055 | 0.112 | transistors | met |
-| dark, dark, mid-grey | ≤ 1 LSB | | | 0.859 | transistors | met |
-| average analog power, 10 µs row | ≤ 15 µW | 9.56 µW | | | transistors | met |
+| six-sample sequence, worst code error | ≤ 1 LSB | 0.037 | 0.120 | 0.015 | transistors | met |
+| 30-row column after one reset, worst code error | ≤ 1 LSB | 0.038 | 0.121 | 0.109 | transistors | met |
+| dark, dark, mid-grey | ≤ 1 LSB | | | 0.110 | transistors | met |
+| average analog power, 10 µs row | ≤ 15 µW | 11.91 µW | | | transistors | met |
 | up/down current match, 30 samples | ≤ 1.5 % | 1.31 % | 1.44 % | 1.34 % | extracted sources | met |
-| comparator delay, 1.6 mV step, 0.2 and 0.6 V, -20 to 85 C | ≤ 5 ns | 2.09 to 2.51 ns | 2.45 to 2.80 ns | 1.87 to 2.26 ns | schematic | met on the schematic |
-| comparator delay on its extracted layout | ≤ 5 ns | 6.05 to 8.16 ns over all corners | | | extracted | unmet |
-| noise at 85 C referred to the column | ≤ 0.6 mV | 0.537 mV | 0.514 mV | 0.573 mV | estimate | met |
-| ramp INL over 0.2 to 0.6 V | ≤ 0.5 LSB | 0.468 | 0.073 | 0.614 | model | unmet at ff_hot |
+| comparator delay, 1.6 mV step, 0.2 and 0.6 V, -20 to 85 C (channel) | ≤ 5 ns | 3.01 to 3.52 ns | 3.68 to 4.18 ns | 2.64 to 3.12 ns | extracted | met |
+| comparator delay, the comparator's own configuration | ≤ 5 ns | 3.02 to 3.53 ns | 3.71 to 4.21 ns | 2.65 to 3.13 ns | extracted | met |
+| noise at 85 C referred to the column | ≤ 0.6 mV | 0.498 mV | 0.483 mV | 0.522 mV | estimate | met |
+| ramp INL over 0.2 to 0.6 V | ≤ 0.5 LSB | 0.511 | 0.074 | 0.610 | model | unmet at tt and ff_hot |
 | model against transistors, six samples | ≤ 1 LSB | 0 | | | both | met |
-| uncounted charge per conversion (own row) | ≤ 0.02 LSB | 0.037 | 0.057 | 0.067 | transistors | unmet |
+| uncounted charge per row (own row) | ≤ 0.02 LSB | 0.054 | 0.105 | 0.045 | transistors | unmet |
 | logic bench failures | 0 | 0 | | | Verilator | met |
 | unknown outputs after reset | 0 | 0 | | | Icarus | met |
 | flow violations (routing DRC, antenna, unrouted) | 0 | 0 | | | OpenROAD | met |
 | worst slack, slow / fast library, 5 % derate | ≥ 0 ns | 0.365 / 0.195 ns | | | OpenROAD | met |
-| energy saving on 30 x 40 frames (stretch) | ≥ 5 | 3.15 | 3.30 | 3.03 | model | unmet |
-| powered-down current at 85 C (stretch) | ≤ 200 nA | 3070 nA | 3047 nA | 3137 nA | transistors | unmet |
+| energy saving on 30 x 40 frames (stretch) | ≥ 5 | 3.10 | 3.37 | 2.99 | model | unmet |
+| powered-down current at 85 C (stretch) | ≤ 200 nA | 3071 nA | 3048 nA | 3137 nA | transistors | unmet |
 
-The ramp INL misses at ff_hot because the down source's count shrinks below about 0.26 V (see the curves in doc/datasheet.md).
-There the code transitions of down ramps lie up to 0.61 LSB off their end-point line. The uncounted charge per conversion follows the previous ramp's direction; the reset after
-c_max conversions keeps its sum within about 0.5 LSB. The powered-down current includes the reference
+The ramp INL misses at ff_hot because the down source's count shrinks below about 0.26 V, where its
+low-voltage cascode leaves saturation (see the curves). At tt it misses by 0.011 LSB, because the drawn
+comparator's offset also moves with the common mode by about 0.05 LSB. The uncounted charge is taken over a
+whole row, and most of it comes with down conversions. The reset after c_max conversions bounds its sum, and
+the 30-row column meets its row at every corner. The powered-down current includes the reference
 branches of one channel, which an array shares. The saving stays near 3 because every row keeps the
 sources on from clock 0 and the comparator on from clock 151, and because of the reset after 8 conversions.
 
 The rounding phase (where a crossing on an integer LSB lands within the clock period at the first
-synchroniser flop) is printed by the sequence benches: 0.450 and 0.399 (up, down) at tt, 0.660 and 0.587 at
-ss_cold, 0.350 and 0.315 at ff_hot, so the smallest margin to a code threshold is 0.31 of a period. The
+synchroniser flop) is printed by the sequence benches: 0.429 and 0.398 (up, down) at tt, 0.679 and 0.614 at
+ss_cold, 0.339 and 0.323 at ff_hot, so the smallest margin to a code threshold is 0.32 of a period. The
 datasheet, doc/datasheet.md, gives the ports, timing and curves.
 
 ## Floorplan
@@ -176,11 +177,11 @@ The channel tiles at a 20 µm pitch. The drawn blocks stand in one column:
 | block | width | height |
 |---|---|---|
 | isrc | 18.56 µm | 434.2 µm |
-| comparator | 19.29 µm | 94.7 µm |
-| switches | 10.96 µm | 13.36 µm |
+| comparator | 16.49 µm | 102.7 µm |
+| switches | 11.05 µm | 13.45 µm |
 | Cint, Csh (two 19 x 26 µm MIM units each) | 19.28 µm | about 53 µm each |
 
-The drawn blocks add up to about 543 µm. The column bias, the sample-and-hold switch and the kit cells that
+The drawn blocks add up to about 550 µm. The column bias, the sample-and-hold switch and the kit cells that
 drive the switches are not drawn yet. Cint and Csh lie on the MIM layer and can sit above the devices.
 
 ![Six rows at tt](doc/sequence_tt.png)
@@ -208,7 +209,7 @@ again in OpenROAD with each library alone, the routed parasitics and the same SD
 | libraries | ss_100C_1v60 (slow), ff_n40C_1v95 (fast), hold repaired to 0.1 ns |
 
 The comparator output is asynchronous, so its hold check is dropped. Its delay into the synchroniser
-moves the rounding phase, so it is bounded well inside the smallest phase margin (0.31 of a period).
+moves the rounding phase, so it is bounded well inside the smallest phase margin (0.32 of a period).
 
 The die is as wide as the channel's 20 µm pitch. The platform's power grid spaces its met4 straps 27 µm apart
 and does not fit a core of 17.5 µm, so `flow/pdn.tcl` places one thin VDD and one thin VSS strap. In a

@@ -68,36 +68,37 @@ cells/window.spice.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-23 (`signoff run` on each
-configuration in `signoff/`). The current sources and the switches are simulated from their drawn and
-extracted layouts in every channel row. The comparator, the pixel, the column bias and the
-sample-and-hold are simulated as schematics with junction areas; the comparator's drawn layout misses its
-delay row. Model figures come from the model bench, whose parameters are measured at the same corner on the
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-24, at commit 7c2f8a7
+(`signoff run` on each configuration in `signoff/`, 1231 s on 8 cores). The current sources, the switches
+and the comparator are simulated from their drawn and extracted layouts in every channel row. The pixel,
+the column bias and the sample-and-hold are simulated as schematics with junction areas. Model figures come from the model bench, whose parameters are measured at the same corner on the
 same netlists. The noise row is an estimate from .noise plus sampled kT/C.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| six-sample sequence, worst code error | ≤ 1 LSB | 0.023 | 0.053 | 0.019 | transistors | met |
-| 30-row column after one reset, worst code error | ≤ 1 LSB | 0.025 | 0.055 | 0.112 | transistors | met |
-| dark, dark, mid-grey | ≤ 1 LSB | | | 0.859 | transistors | met |
-| average analog power, 10 µs row | ≤ 15 µW | 9.56 µW | | | transistors | met |
+| six-sample sequence, worst code error | ≤ 1 LSB | 0.037 | 0.120 | 0.015 | transistors | met |
+| 30-row column after one reset, worst code error | ≤ 1 LSB | 0.038 | 0.121 | 0.109 | transistors | met |
+| dark, dark, mid-grey | ≤ 1 LSB | | | 0.110 | transistors | met |
+| average analog power, 10 µs row | ≤ 15 µW | 11.91 µW | | | transistors | met |
 | up/down current match, 30 samples | ≤ 1.5 % | 1.31 % | 1.44 % | 1.34 % | extracted sources | met |
-| comparator delay, 1.6 mV step, 0.2 and 0.6 V, -20 to 85 C | ≤ 5 ns | 2.09 to 2.51 ns | 2.45 to 2.80 ns | 1.87 to 2.26 ns | schematic | met on the schematic |
-| comparator delay on its extracted layout | ≤ 5 ns | 6.05 to 8.16 ns over all corners | | | extracted | unmet |
-| noise at 85 C referred to the column | ≤ 0.6 mV | 0.537 mV | 0.514 mV | 0.573 mV | estimate | met |
-| ramp INL over 0.2 to 0.6 V | ≤ 0.5 LSB | 0.468 | 0.073 | 0.614 | model | unmet at ff_hot |
+| comparator delay, 1.6 mV step, 0.2 and 0.6 V, -20 to 85 C (channel) | ≤ 5 ns | 3.01 to 3.52 ns | 3.68 to 4.18 ns | 2.64 to 3.12 ns | extracted | met |
+| comparator delay, the comparator's own configuration | ≤ 5 ns | 3.02 to 3.53 ns | 3.71 to 4.21 ns | 2.65 to 3.13 ns | extracted | met |
+| noise at 85 C referred to the column | ≤ 0.6 mV | 0.498 mV | 0.483 mV | 0.522 mV | estimate | met |
+| ramp INL over 0.2 to 0.6 V | ≤ 0.5 LSB | 0.511 | 0.074 | 0.610 | model | unmet at tt and ff_hot |
 | model against transistors, six samples | ≤ 1 LSB | 0 | | | both | met |
-| uncounted charge per conversion (own row) | ≤ 0.02 LSB | 0.037 | 0.057 | 0.067 | transistors | unmet |
+| uncounted charge per row (own row) | ≤ 0.02 LSB | 0.054 | 0.105 | 0.045 | transistors | unmet |
 | logic bench failures | 0 | 0 | | | Verilator | met |
 | unknown outputs after reset | 0 | 0 | | | Icarus | met |
 | flow violations (routing DRC, antenna, unrouted) | 0 | 0 | | | OpenROAD | met |
 | worst slack, slow / fast library, 5 % derate | ≥ 0 ns | 0.365 / 0.195 ns | | | OpenROAD | met |
-| energy saving on 30 x 40 frames (stretch) | ≥ 5 | 3.15 | 3.30 | 3.03 | model | unmet |
-| powered-down current at 85 C (stretch) | ≤ 200 nA | 3070 nA | 3047 nA | 3137 nA | transistors | unmet |
+| energy saving on 30 x 40 frames (stretch) | ≥ 5 | 3.10 | 3.37 | 2.99 | model | unmet |
+| powered-down current at 85 C (stretch) | ≤ 200 nA | 3071 nA | 3048 nA | 3137 nA | transistors | unmet |
 
-The ramp INL misses at ff_hot because the down source's count shrinks below about 0.26 V (see the curves).
-There the code transitions of down ramps lie up to 0.61 LSB off their end-point line. The uncounted charge per conversion follows the previous ramp's direction; the reset after
-c_max conversions keeps its sum within about 0.5 LSB. The powered-down current includes the reference
+The ramp INL misses at ff_hot because the down source's count shrinks below about 0.26 V, where its
+low-voltage cascode leaves saturation (see the curves). At tt it misses by 0.011 LSB, because the drawn
+comparator's offset also moves with the common mode by about 0.05 LSB. The uncounted charge is taken over a
+whole row, and most of it comes with down conversions. The reset after c_max conversions bounds its sum, and
+the 30-row column meets its row at every corner. The powered-down current includes the reference
 branches of one channel, which an array shares. The saving stays near 3 because every row keeps the
 sources on from clock 0 and the comparator on from clock 151, and because of the reset after 8 conversions.
 
@@ -111,7 +112,7 @@ The curves below are drawn by `make datasheet-plots` from the run folders that `
 The down source's count shrinks below about 0.26 V, where its low-voltage cascode leaves saturation. This
 sets the ramp INL at ff_hot.
 
-![Comparator delay for a 1.6 mV step against temperature and common mode (schematic in the channel)](comparator_delay.png)
+![Comparator delay for a 1.6 mV step against temperature and common mode (extracted, in the channel)](comparator_delay.png)
 
 ![Noise terms referred to the column at 85 C (noise bench, an estimate from .noise plus kT/C)](noise.png)
 
@@ -130,8 +131,8 @@ kit's device generators. Each block is at most 20 µm wide and they stand in one
 | block | width | height | in the channel's figures |
 |---|---|---|---|
 | isrc | 18.56 µm | 434.2 µm | extracted |
-| switches | 10.96 µm | 13.36 µm | extracted |
-| comparator | 19.29 µm | 94.7 µm | schematic (its extracted delay misses 5 ns) |
+| switches | 11.05 µm | 13.45 µm | extracted |
+| comparator | 16.49 µm | 102.7 µm | extracted |
 | Cint, Csh | 19.28 µm | about 53 µm each | two 19 x 26 µm MIM units each |
 | ramp_ctrl (OpenROAD, sky130_fd_sc_hd) | 20 µm | 432.5 µm | RTL in every transient |
 
