@@ -158,7 +158,7 @@ same netlists. The noise row is an estimate from .noise plus sampled kT/C.
 The ramp INL misses at ff_hot because the down source's count shrinks below about 0.26 V, where its
 low-voltage cascode leaves saturation (see the curves). At tt it misses by 0.011 LSB, because the drawn
 comparator's offset also moves with the common mode by about 0.05 LSB. The uncounted charge is taken over a
-whole row, and most of it comes with down conversions. The reset after c_max conversions bounds its sum, and
+whole row. Down conversions carry most of it at tt and ss_cold, and up conversions at ff_hot. The reset after c_max conversions bounds its sum, and
 the 30-row column meets its row at every corner. The powered-down current includes the reference
 branches of one channel, which an array shares. The saving stays near 3 because every row keeps the
 sources on from clock 0 and the comparator on from clock 151, and because of the reset after 8 conversions.
