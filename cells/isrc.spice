@@ -52,10 +52,10 @@ xp3k IUP pg p3k VDDA sky130_fd_pr__pfet_01v8 w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18
 
 * NMOS cascode bias
 xp4 ncas pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.2 l=10 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; 1.2/10: about 320 nA, and clear of the w = 1 bin, whose Pclm goes negative at ss and -20 C
-xn5 ncas ncas VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3/16: n4k about 30 mV lower than with 2/16, for the cascode's headroom at 85 C
+xn5 ncas ncas VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 2.5/16: n2k near 0.115 V at ss_cold, for the bottoms' saturation, and 0.15 V at ff_hot, for the cascode's room at 0.2 V
 
 * NMOS diode, low-voltage cascode
-xn2k ng ncas n2k VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 10/1 in two fingers: as the output cascode
+xn2k ng ncas n2k VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 10/1 in two fingers: puts n2k about 0.5 V below ncas
 xn2a1 n2k ng n2a1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; 18/48 in twelve 4.5/16 units: moderate inversion, at the edge of saturation near 0.12 V
 xn2a2 n2a1 ng n2a2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xn2a3 n2a2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
@@ -70,7 +70,17 @@ xn2d2 n2d1 ng n2d2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9
 xn2d3 n2d2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * Down source
-xn4k IDN ncas n4k VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 10/1 in two fingers: less channel charge on IDN as it enters triode near 0.2 V
+xn4k IDN nreg n4k VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4/0.5: weak inversion, and little channel charge on IDN once it enters triode near 0.2 V
+
+* Down cascode loop
+* The amplifier holds n4k at the diode's n2k, so the bottoms keep their current and their drain charge
+* still while the cascode leaves saturation at the bottom of the range.
+xat ntail pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; one source unit: about 0.5 uA of tail
+xaa na n2k ntail VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4/2: PMOS inputs sit at 0.1 to 0.15 V, and the pair's Vsg lifts the output to the cascode gate
+xab nreg n4k ntail VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xla na na VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/4: mirror pole well above the loop's crossover
+xlb nreg na VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcc nreg VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pF: crossover near 1.3 MHz with 64 degrees or more, below the n4k pole
 xn4a1 n4k ng n4a1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; matched to the diode
 xn4a2 n4a1 ng n4a2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xn4a3 n4a2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
