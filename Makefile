@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CROSSINGS := ff_hot_low ss_hot_low ff_cold_high ss_passives_low ff_passives_high
 
-.PHONY: all venv cosim layout pictures datasheet-plots test check sequence logic flow crossings clean-build clean
+.PHONY: all venv cosim layout pictures datasheet-plots test check sequence logic flow crossings crossing-frame clean-build clean
 
 # The benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -84,24 +84,31 @@ flow: venv
 	$(PYTHON) -m ondeltaramp.flow
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
-crossings: venv cosim
+# Each crossing is a target of its own with its own run folders, so `make -j3 crossings` runs three at once.
+CROSSING_BENCHES := pixel currents steering noise model loop startup
+
+crossings: venv cosim layout
 	rm -rf build/crossings && mkdir -p build/crossings
-	for corner in $(CROSSINGS); do \
-	  for bench in pixel currents steering noise; do \
-	    echo "$$bench at $$corner"; \
-	    signoff sim crossings/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 \
-	      || echo "$$bench failed at $$corner"; \
-	  done; \
-	  for vcm in 0.2 0.6; do \
-	    echo "comparator at $$corner, $$vcm V"; \
-	    signoff sim crossings/crossings.toml comparator --corner $$corner --at vcm=$$vcm \
-	      > build/crossings/comparator_$$vcm.$$corner.log 2>&1 || echo "comparator failed at $$corner, $$vcm V"; \
-	  done; \
-	done
-	echo "frame at ff_passives_high"
-	signoff sim crossings/crossings.toml frame --corner ff_passives_high \
-	  > build/crossings/frame.ff_passives_high.log 2>&1 || echo "frame failed at ff_passives_high"
+	$(MAKE) $(addprefix crossing-,$(CROSSINGS)) crossing-frame
 	$(PYTHON) -m ondeltaramp.crossings build/crossings
+
+crossing-%:
+	for bench in $(CROSSING_BENCHES); do \
+	  echo "$$bench at $*"; \
+	  signoff sim crossings/crossings.toml $$bench --corner $* --out build/crossings/run.$$bench.$* \
+	    > build/crossings/$$bench.$*.log 2>&1 || echo "$$bench failed at $*"; \
+	done
+	for vcm in 0.2 0.6; do \
+	  echo "comparator at $*, $$vcm V"; \
+	  signoff sim crossings/crossings.toml comparator --corner $* --at vcm=$$vcm \
+	    --out build/crossings/run.comparator_$$vcm.$* > build/crossings/comparator_$$vcm.$*.log 2>&1 \
+	    || echo "comparator failed at $*, $$vcm V"; \
+	done
+
+crossing-frame:
+	echo "frame at ff_passives_high"
+	signoff sim crossings/crossings.toml frame --corner ff_passives_high --out build/crossings/run.frame.ff_passives_high \
+	  > build/crossings/frame.ff_passives_high.log 2>&1 || echo "frame failed at ff_passives_high"
 
 clean-build:
 	rm -rf build/cosim build/layout build/flow build/signoff build/extracted build/logic

@@ -13,33 +13,42 @@ COLUMNS = {
     "comparator_0.6": ["delay_ns", "lag_up_ns", "lag_down_ns", "offset_mv"],
     "steering": ["uncounted_up_lsb", "uncounted_down_lsb"],
     "noise": ["column_noise_mv"],
+    "model": ["ramp_inl_up_lsb", "ramp_inl_down_lsb"],
+    "loop": ["phase_margin_deg", "crossover_mhz"],
+    "startup": ["settle_us"],
     "frame": ["code_error_lsb", "drift_lsb_per_conversion"],
 }
-SUMMARY = re.compile(r"^\S+ (?P<corner>[\w.]+)(?: [^:]*)?: (?P<figures>.*=.*)$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def figures(log):
-    """The figures of one signoff sim log, from its summary line; empty where the run failed."""
+def figures(run):
+    """The figures that one signoff sim run printed, from its bench logs; empty where the run failed.
+
+    The summary line of signoff sim shortens a long list, so the bench's own log is read instead
+    (command.log of a command bench, run.log of a deck). A figure printed more than once, as by
+    several samples, keeps the value of larger magnitude.
+    """
     found = {}
-    for line in log.read_text().splitlines():
-        match = SUMMARY.match(line.strip())
-        if not match:
+    for log in sorted(run.glob("spec/*/*/*.log")):
+        if log.name not in ("command.log", "run.log"):
             continue
-        for pair in match.group("figures").split(", "):
-            name, _, value = pair.partition("=")
-
-            # Keep the value of larger magnitude where a figure was printed more than once
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if not match:
+                continue
             try:
-                values = [float(part) for part in value.split("..")]
+                value = float(match.group(2))
             except ValueError:
                 continue
-            found[name.strip()] = max(values, key=abs)
+            name = match.group(1)
+            if name not in found or abs(value) > abs(found[name]):
+                found[name] = value
     return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the crossings runs as a table.")
-    parser.add_argument("folder", type=Path, help="folder of BENCH.CORNER.log files")
+    parser.add_argument("folder", type=Path, help="folder of BENCH.CORNER.log files and run.BENCH.CORNER runs")
     args = parser.parse_args(argv)
     logs = sorted(args.folder.glob("*.log"))
     if not logs:
@@ -51,8 +60,9 @@ def main(argv=None):
     print("|" + "---|" * len(header))
     failed = 0
     for bench, names in COLUMNS.items():
-        runs = {corner: args.folder / f"{bench}.{corner}.log" for corner in corners}
-        values = {corner: figures(path) if path.exists() else None for corner, path in runs.items()}
+        logs = {corner: args.folder / f"{bench}.{corner}.log" for corner in corners}
+        values = {corner: figures(args.folder / f"run.{bench}.{corner}") if path.exists() else None
+                  for corner, path in logs.items()}
         for name in names:
             cells = []
             for corner in corners:

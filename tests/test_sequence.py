@@ -93,19 +93,30 @@ def test_uncounted_fails_on_swapped_direction():
 
 # crossings table
 
-def test_crossings_summary_line_is_read(tmp_path):
-    log = tmp_path / "steering.ff_hot_low.log"
-    log.write_text("steering ff_hot_low: lsb_up_mv=1.9434, uncounted_up_lsb=-0.05491\nNot a sign-off.\n")
-    assert figures(log) == {"lsb_up_mv": 1.9434, "uncounted_up_lsb": -0.05491}
+def bench_log(run, bench, corner, name, text):
+    folder = run / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    (folder / name).write_text(text)
+
+
+def test_crossings_command_log_is_read(tmp_path):
+    run = tmp_path / "run.steering.ff_hot_low"
+    bench_log(run, "steering", "ff_hot_low", "command.log",
+              "steering at ff_hot_low\nlsb_up_mv = 1.9434\nuncounted_up_lsb = -0.05491\n")
+    assert figures(run) == {"lsb_up_mv": 1.9434, "uncounted_up_lsb": -0.05491}
 
 
 def test_crossings_failed_run_has_no_figures(tmp_path):
-    log = tmp_path / "steering.ff_hot_low.log"
-    log.write_text("Traceback (most recent call last):\nSimulationError: steering exited with 1\n")
-    assert figures(log) == {}
+    run = tmp_path / "run.steering.ff_hot_low"
+    bench_log(run, "steering", "ff_hot_low", "command.log",
+              "Traceback (most recent call last):\nSimulationError: steering exited with 1\n")
+    assert figures(run) == {}
+    assert figures(tmp_path / "run.noise.ff_hot_low") == {}
 
 
-def test_crossings_line_with_bench_point_and_range(tmp_path):
-    log = tmp_path / "comparator_0.2.ff_hot_low.log"
-    log.write_text("comparator ff_hot_low vcm=0.2: delay_ns=2.2629, pedestal_mv=-0.016861..-0.0041884\n")
-    assert figures(log) == {"delay_ns": 2.2629, "pedestal_mv": -0.016861}
+def test_crossings_samples_keep_the_larger_magnitude(tmp_path):
+    run = tmp_path / "run.comparator_0.2.ff_hot_low"
+    bench_log(run, "comparator", "ff_hot_low", "run.log", "delay_ns = 2.2629\npedestal_mv = -0.0041884\n")
+    (run / "spec" / "comparator" / "sample_1").mkdir(parents=True)
+    (run / "spec" / "comparator" / "sample_1" / "run.log").write_text("delay_ns = 2.1\npedestal_mv = -0.016861\n")
+    assert figures(run) == {"delay_ns": 2.2629, "pedestal_mv": -0.016861}
