@@ -88,9 +88,13 @@ set nu [device nfet_01v8 w 4.5 l 16 nf 1 guard 0]
 set nd [device nfet_01v8 w 4.5 l 2 nf 1 guard 0]
 set pk [device pfet_01v8 w 9 l 1 nf 2 guard 0]
 set nk [device nfet_01v8 w 5 l 1 nf 2 guard 0]
+set cascode [device nfet_01v8_lvt w 4 l 0.5 nf 1 guard 0 botc 0]
+set input [device pfet_01v8 w 2 l 2 nf 1 guard 0 topc 0]
+set load [device nfet_01v8 w 1 l 4 nf 1 guard 0]
+set hold [device cap_mim_m3_1 w 14 l 14]
 set p4 [device pfet_01v8 w 1.2 l 10 nf 1 guard 0]
 set n0 [device nfet_01v8 w 1.2 l 18 nf 1 guard 0]
-set w5 3
+set w5 2.5
 set n5 [device nfet_01v8 w $w5 l 16 nf 1 guard 0]
 set kp [device nfet_01v8 w 0.42 l 2 nf 1 guard 0]
 set kn [device nfet_01v8 w 0.42 l 1 nf 1 guard 0]
@@ -112,19 +116,28 @@ set ynstrap(ng) 163.9
 set ynstrap(n4k) 164.8
 set ynstrap(n2k) 165.7
 set yk 170.3
-set y5 178.1
-set yr 190.7
-set ynring 201.92
+
+# Rows from the loop up
+set ylow 176.5
+set ywell(bottom) 177.56
+set ypair 180.5
+set ytail 185.8
+set ywell(top) 189.18
+set yhigh 190.24
+set ycap 192.2
+set y5 193.1
+set yr 206.8
+set ynring 218.02
 
 # Rows of the PMOS region, bottom up
-set ypring 202.98
-set yx 205.0
-set yc 211.7
-set ypstrap(pg) 217.4
-set ypstrap(p3k) 218.2
-set ypstrap(p2k) 219.0
-set ypstrap(p1k) 219.8
-set yp(13) 221.76
+set ypring 219.08
+set yx 221.1
+set yc 227.8
+set ypstrap(pg) 233.5
+set ypstrap(p3k) 234.3
+set ypstrap(p2k) 235.1
+set ypstrap(p1k) 235.9
+set yp(13) 237.86
 for {set j 12} {$j >= 1} {incr j -1} { set yp($j) [expr {$yp(13) + $end + (12 - $j) * $pitch}] }
 set yp(0) [expr {$yp(1) + $end}]
 set ytop [expr {$yp(0) + 2.0}]
@@ -141,8 +154,16 @@ set ntrack(4) 1.2
 
 # Wells and tap rings
 rect nwell 0.52 [expr {$ypring - 0.18}] 19.08 [expr {$ytop + 0.18}]
-ring psd psc $left 0.70 $right $ynring
+rect nwell 0.52 [expr {$ywell(bottom) - 0.18}] 19.08 [expr {$ywell(top) + 0.18}]
+ring psd psc $left 0.70 $right $ylow
+ring psd psc $left $yhigh $right $ynring
+ring nsd nsc $left $ywell(bottom) $right $ywell(top)
 ring nsd nsc $left $ypring $right $ytop
+
+# Join the p-tap rings
+via1 0.87 [expr {$ylow - 0.17}]
+via1 0.87 [expr {$yhigh + 0.17}]
+vwire m2 0.87 [expr {$ylow - 0.17}] [expr {$yhigh + 0.17}]
 
 # ---- PMOS array ----
 
@@ -283,13 +304,16 @@ stack13 15.0 $yx
 stack23 9.0 $ypstrap(pg)
 vwire m4 9.0 [expr {$yr + 9.37}] $ypstrap(pg)
 
-# ncas spine from the bias source down to the NMOS cascodes
-vwire m4 15.0 [expr {$yk + 4.55}] $yx
+# ncas spine down to the reference row
+vwire m4 15.0 [expr {$yr - 4.7}] $yx
 
-# ng spine from the copy cascode down to the NMOS array
-vwire m4 $xng 167.0 [expr {$yc - 2.5}]
-hwire m4 [expr {$yk - 2.0}] $xng 15.7
-hwire m4 167.0 12.45 [expr {$xng + 0.2}]
+# ng spine down beside the capacitor
+set xbypass 17.0
+vwire m4 $xng [expr {$yr - 5.6}] [expr {$yc - 2.5}]
+hwire m4 [expr {$yr - 5.6}] [expr {$xng - 0.2}] [expr {$xbypass + 0.2}]
+vwire m4 $xbypass 167.0 [expr {$yr - 5.6}]
+hwire m4 [expr {$yk - 2.0}] $xbypass 15.7
+hwire m4 167.0 12.45 [expr {$xbypass + 0.2}]
 vwire m4 12.65 $ynstrap(ng) 167.0
 
 # ---- Reference row ----
@@ -355,32 +379,150 @@ stack13 3.0 [expr {$ypring + 0.17}]
 
 # ---- NMOS cascodes ----
 
-set nkcol {4 2}
-foreach c {0 2} net {4 2} {
-    set x [lindex $col $c]
-    place $nk nk$c $x $yk
-    foreach s {-1.29 1.29} {
-        rect m1 [expr {$x + $s - 0.2}] [expr {$yk + 1.75}] [expr {$x + $s + 0.2}] [expr {$yk + 2.25}]
-        via1 [expr {$x + $s}] [expr {$yk + 2.0}]
-    }
-    hwire m2 [expr {$yk + 2.0}] [expr {$x - 1.565}] [expr {$x + 1.565}] 0.5
-    rect m1 [expr {$x - 0.23}] [expr {$yk - 2.25}] [expr {$x + 0.23}] [expr {$yk - 1.75}]
-    via1 $x [expr {$yk - 2.0}]
-    rect m1 [expr {$x - 1.125}] [expr {$yk + 2.66}] [expr {$x + 1.125}] [expr {$yk + 4.8}]
-    via1 $x [expr {$yk + 4.55}]
+# Place the diode cascode
+set x [lindex $col 2]
+place $nk nk2 $x $yk
+foreach s {-1.29 1.29} {
+    rect m1 [expr {$x + $s - 0.2}] [expr {$yk + 1.75}] [expr {$x + $s + 0.2}] [expr {$yk + 2.25}]
+    via1 [expr {$x + $s}] [expr {$yk + 2.0}]
 }
-hwire m2 [expr {$yk + 4.55}] 3.7 15.7 0.5
-stack23 15.0 [expr {$yk + 4.55}]
-stack23 15.5 [expr {$yk - 2.0}]
-rect m2 3.3 [expr {$yk - 2.25}] 4.6 [expr {$yk - 1.75}]
+hwire m2 [expr {$yk + 2.0}] [expr {$x - 1.565}] [expr {$x + 1.565}] 0.5
+rect m1 [expr {$x - 0.23}] [expr {$yk - 2.25}] [expr {$x + 0.23}] [expr {$yk - 1.75}]
+via1 $x [expr {$yk - 2.0}]
+stack23 $x [expr {$yk - 2.0}]
+rect m1 [expr {$x - 1.125}] [expr {$yk + 2.66}] [expr {$x + 1.125}] [expr {$yk + 4.8}]
+via1 $x [expr {$yk + 4.55}]
 
-# ---- ncas diode ----
+# Place the down cascode
+set x [lindex $col 0]
+set ycascode [expr {$yk + 0.2}]
+place $cascode cascode $x $ycascode
 
-# Lay the diode flat across the block, because at 3/16 it no longer fits the reference row
+# Take IDN out leftwards
+rect m1 2.5 [expr {$ycascode - 0.2}] [expr {$x - 0.28}] [expr {$ycascode + 0.2}]
+via1 2.7 $ycascode
+
+# Drop n4k to its track
+via1 [expr {$x + 0.395}] [expr {$yk - 1.5}]
+hwire m2 [expr {$yk - 1.5}] [expr {$x + 0.395}] 5.3
+via2 5.3 [expr {$yk - 1.5}]
+
+# Lift nreg off the gate
+rect m1 [expr {$x - 0.23}] [expr {$ycascode + 2.0}] [expr {$x + 0.23}] [expr {$yk + 3.4}]
+rect m1 [expr {$x - 0.23}] [expr {$yk + 3.0}] 5.5 [expr {$yk + 3.4}]
+via1 5.3 [expr {$yk + 3.2}]
+
+# ---- Loop loads ----
+
+# Place the loads, dummies outside
+foreach name {load_d0 load_a load_b load_d1} x {5.75 7.85 9.95 12.05} { place $load $name $x $yk 90 }
+
+# Tie the loads to VSS
+foreach x {5.75 12.05} {
+    rect m1 [expr {$x - 0.89}] [expr {$yk - 2.26}] [expr {$x + 0.89}] [expr {$yk + 2.26}]
+}
+rect m1 1.0 [expr {$yk - 2.7}] 12.94 [expr {$yk - 2.15}]
+
+# Wire the na diode
+rect m1 8.51 [expr {$yk - 1.9}] 9.29 [expr {$yk + 1.9}]
+rect m1 8.2 [expr {$yk + 1.6}] 8.74 [expr {$yk + 2.26}]
+via1 7.85 [expr {$yk + 2.15}]
+via2 7.85 [expr {$yk + 2.15}]
+
+# Wire nreg to the cascode
+rect m1 9.75 [expr {$yk + 2.03}] 10.15 [expr {$yk + 3.4}]
+via1 9.95 [expr {$yk + 3.2}]
+hwire m2 [expr {$yk + 3.2}] 5.1 10.15
+via2 9.8 [expr {$yk + 3.2}]
+
+# ---- Loop input pair and tail ----
+
+# Place the pair ABBA, dummies outside
+set xpair {2.675 5.525 8.375 11.225 14.075 16.925}
+foreach name {pair_d0 pair_a0 pair_b0 pair_b1 pair_a1 pair_d1} x $xpair { place $input $name $x $ypair }
+
+# Tie the dummies to VDDA
+foreach x {2.675 16.925} {
+    rect m1 [expr {$x - 1.26}] [expr {$ypair - 1.255}] [expr {$x + 1.26}] [expr {$ypair + 1.18}]
+}
+rect m1 1.0 [expr {$ypair - 0.5}] 1.415 [expr {$ypair + 0.5}]
+rect m1 18.185 [expr {$ypair - 0.5}] 18.6 [expr {$ypair + 0.5}]
+
+# Drop n4k to its strap
+rect m1 7.395 [expr {$ypair - 1.255}] 12.205 [expr {$ypair - 1.025}]
+rect m1 10.8 [expr {$ypair - 2.2}] 11.2 [expr {$ypair - 1.025}]
+stack12 11.0 [expr {$ypair - 2.0}]
+vwire m3 11.0 $ynstrap(n4k) [expr {$ypair - 2.0}]
+
+# Drop n2k to its track
+via1 5.525 [expr {$ypair - 1.14}]
+via1 14.3 [expr {$ypair - 1.14}]
+hwire m2 [expr {$ypair - 1.14}] 5.325 14.5
+via2 14.3 [expr {$ypair - 1.14}]
+vwire m3 14.3 [expr {$yk + 2.0}] [expr {$ypair - 1.14}]
+
+# Run nreg down and up
+rect m1 9.405 [expr {$ypair - 0.82}] 10.195 [expr {$ypair + 1.18}]
+stack12 9.8 [expr {$ypair + 0.8}]
+vwire m3 9.8 [expr {$yk + 3.2}] [expr {$ypair + 3.1}]
+via3 9.8 [expr {$ypair + 3.1}]
+vwire m4 9.8 [expr {$ypair + 3.1}] [expr {$ycap - 6.6}]
+
+# Drop na to its load
+rect m1 4.265 [expr {$ypair + 1.0}] 4.495 [expr {$ypair + 1.5}]
+via1 4.38 [expr {$ypair + 1.5}]
+rect m1 15.105 [expr {$ypair + 1.0}] 15.335 [expr {$ypair + 1.7}]
+rect m1 14.6 [expr {$ypair + 1.3}] 15.335 [expr {$ypair + 1.7}]
+via1 14.8 [expr {$ypair + 1.5}]
+hwire m2 [expr {$ypair + 1.5}] 4.18 15.0
+via2 7.85 [expr {$ypair + 1.5}]
+vwire m3 7.85 [expr {$yk + 2.15}] [expr {$ypair + 1.5}]
+
+# Join ntail to the tail
+foreach x {6.95 12.65} {
+    rect m1 [expr {$x - 0.395}] [expr {$ypair - 0.82}] [expr {$x + 0.395}] [expr {$ypair + 2.3}]
+    via1 $x [expr {$ypair + 2.1}]
+}
+hwire m2 [expr {$ypair + 2.1}] 1.455 12.85
+place $pu tail 9.8 $ytail
+via1 1.655 $ytail
+vwire m2 1.655 [expr {$ypair + 2.1}] $ytail
+
+# Tie the tail source to VDDA
+rect m1 17.83 [expr {$ytail - 0.5}] 18.6 [expr {$ytail + 0.5}]
+
+# Feed the well's ring from the PMOS ring down the right edge, because both capacitors keep
+# unrelated metal 3 at 1.34 um and leave no room for a via between them.
+stack13 18.73 [expr {$ywell(top) - 0.17}]
+vwire m3 18.73 [expr {$ywell(top) - 0.17}] [expr {$ypring + 0.17}]
+stack13 18.73 [expr {$ypring + 0.17}]
+
+# Lift pg to the kick
+via1 17.4 [expr {$ytail - 2.57}]
+vwire m2 17.5 [expr {$ytail - 2.57}] [expr {$yr - 4.7}]
+
+# ---- Hold capacitor and ncas diode ----
+
+# Lay the capacitor over the tail
+place $hold hold 8.8 $ycap 180
+
+# Tie its bottom plate to VSS
+foreach y [list $ycap [expr {$ycap + 5.5}]] {
+    via2 1.7 $y
+    hwire m2 $y 0.87 1.7
+    via1 0.87 $y
+}
+
+# Lay the diode flat under the capacitor, because at 2.5/16 it does not fit the reference row
 place $n5 n5 9.8 $y5
 rect m1 1.0 [expr {$y5 - 0.4}] 1.77 [expr {$y5 + 0.4}]
 rect m1 17.4 [expr {$y5 + $w5 / 2.0 - 0.1}] 18.06 [expr {$y5 + $w5 / 2.0 + 0.39}]
-rect m1 14.8 [expr {$yk + 4.6}] 15.2 [expr {$y5 - $w5 / 2.0 - 0.16}]
+
+# Drop ncas to the cascode
+stack23 15.0 [expr {$yr - 4.7}]
+hwire m2 [expr {$yr - 4.7}] 14.78 15.7 0.5
+vwire m2 15.5 [expr {$yk + 4.55}] [expr {$yr - 4.7}]
+via1 15.5 [expr {$y5 + $w5 / 2.0 + 0.275}]
 
 # ---- NMOS array ----
 
@@ -458,7 +600,9 @@ for {set c 0} {$c < 3} {incr c} {
         if {![info exists nlow($c,$net)]} continue
         set xt [expr {$x + $ntrack($net)}]
         set ys $ynstrap(n${net}k)
-        if {($c == 0 && $net == 4) || ($c == 2 && $net == 2)} {
+        if {$c == 0 && $net == 4} {
+            vwire m3 $xt $nlow($c,$net) [expr {$yk - 1.5}]
+        } elseif {$c == 2 && $net == 2} {
             vwire m3 $xt $nlow($c,$net) [expr {$yk + 2.0}]
             via2 $xt [expr {$yk + 2.0}]
         } else {
@@ -477,7 +621,7 @@ proc pin {name layer x y n} {
 }
 pin IREF m1 4.0 [expr {$yr + 9.37}] 1
 pin IUP m2 [expr {[lindex $col 2] + 0.6}] [expr {$yc - 2.5}] 2
-pin IDN m2 3.6 [expr {$yk - 2.0}] 3
+pin IDN m2 2.7 [expr {$yk + 0.2}] 3
 pin VDDA m1 0.87 [expr {$ytop - 0.17}] 4
 pin VSS m1 0.87 0.87 5
 
