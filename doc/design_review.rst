@@ -225,18 +225,6 @@ current sources drawn and extracted.
      - serious
      - Built from a case file, as every sequence now is.
      - grey bench and the row dark_grey at ff_hot
-   * - R16
-     - The model's ramps show the down step falling by 2 % at 0.25 V and 6 % at 0.21 V at tt, and by
-       much more at ff_hot. The down source's low-voltage cascode leaves saturation below about 0.26 V,
-       its channel charge then loads VINT, and the bottom stack (saturation at about 0.16 V) leaves no
-       room for it at the bottom of the 0.2 V range. Down ramps near the bottom of the range lose counts.
-     - serious
-     - Open. A smaller cascode and a lower cascode bias halve the loss. A regulated cascode took the
-       model to 0.28 LSB at ff_hot on the schematic, but its amplifier's noise took the column noise to
-       0.68 mV, and a slower loop that met the noise lost the bottom of the ramp again. With the drawn
-       comparator's lower noise a drawn loop reached 0.36 LSB at ff_hot, but only with a cascode bias
-       under which the sources' match missed at ss_cold (1.68 %). The plain cascode stays.
-     - model bench (ramp_inl_down_lsb at every corner); the row ramp_inl stays in signoff/pending
    * - R17
      - With R12's fixes a still column still gained 0.028 LSB a conversion at ff_hot, where the rounding
        margin is 0.31 LSB, and the 30-row column read one code low from its twelfth row.
@@ -245,3 +233,48 @@ current sources drawn and extracted.
        row costs one ramp from VRST.
      - frame bench and the row frame_column at ff_hot; make crossings (the column at ff with high
        passives); logic bench (conversions_bound)
+
+Cases of the review of the drawn core
+-------------------------------------
+
+The channel with its comparator, sources and switches drawn and extracted was run again and its
+waveforms read. The cases below are those fixed in the sources. The figures in the last column come
+from the runs named in the design notes and in the results of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - Down ramps lost counts at the bottom of the range (the down step 2 % short at 0.25 V and 6 % at
+       0.21 V at tt, more at ff_hot). The low-voltage cascode left saturation below about 0.26 V, the
+       bottom stacks' drain followed VINT through its finite gain and their channel charge loaded VINT.
+       Raising the integrator's window by 0.1 V instead fails three ways: the sources dump onto a column
+       0.1 V below VINT, so every steer-on takes 0.26 to 0.55 LSB off Cint; no PMOS pair covers the
+       raised window with the comparator's loads at ss_cold; and a switch in Cint's bottom plate moves the
+       rounding phase.
+     - serious
+     - The window stays on the column's range and the headroom is solved in the sources. An amplifier
+       (4/2 PMOS pair straight on n2k and n4k, 1/4 NMOS mirror, one 4.5/16 tail unit, 0.4 pF MIM) holds
+       n4k at the diode's n2k and drives a low-Vt 4/0.5 cascode, so the bottoms' drain stays still while
+       the cascode leaves saturation. The ncas diode (2.5/16) sets n2k near 0.115 V at ss_cold and
+       0.15 V at ff_hot. The loop is a feedback amplifier, so it has a stability row of its own.
+     - model bench (ramp_inl_down_lsb at every corner, the row ramp_inl); currents bench (current_match,
+       30 samples); isrc configuration (isrc_match, isrc_startup from the supply ramp, and the loop
+       bench's isrc_phase_margin with IDN at 0.18 to 0.6 V, on the extracted layout); noise bench
+       (column_noise_mv at 85 C); make crossings (model, loop and startup at the five crossings)
+   * - R23
+     - The planted fault of the model, the up cascode shorted, moved the up ramp's INL by about
+       0.03 LSB, because the 64 µm PMOS stack holds the up current by itself. It cannot be caught.
+     - serious
+     - fault_up_cascode_short stays in as a listed miss. A second fault, fault_ncas_diode_width, draws
+       the ncas diode at the reference diodes' width (1.2/16) in the schematic and the layout script.
+       n2k then rises to about 0.22 V at ff_hot, the cascode has no room at the bottom of the range,
+       and the model's ramp INL passes its limit while the sources' match holds.
+     - channel configuration ([[fault]] fault_ncas_diode_width on spec:ramp_inl, rebuilt with
+       make layout); signoff/pending (fault_up_cascode_short)

@@ -192,7 +192,56 @@ sources, switches and comparator extracted, from `signoff sim` of each bench (30
 No diode meets both rows, so the plain cascode stays. A bias for n2k that falls with temperature (a cascode
 in stronger inversion over a weaker diode) or larger followers are the next candidates.
 
-**Bias diode too long for its row.** A 3/16 ncas diode no longer fits upright in the reference row, so it
+**Regulated down cascode with a PMOS pair (adopted).** The earlier loops lifted n2k and n4k through
+followers into an NMOS pair, so the followers' mismatch stood in series with the pair's, and n2k sat near
+0.105 V at ss_cold, where the bottom stacks are barely saturated and every millivolt of offset moves the
+down current. The adopted loop takes n2k and n4k straight onto a 4/2 PMOS pair. At 0.1 to 0.15 V its
+inputs leave room for a 4.5/16 tail unit from pg, and the pair's own Vsg (about 1.05 V at ff_hot) lifts
+its output well above the cascode's gate level. Loads are 1/4 NMOS devices, the cascode is a low-Vt 4/0.5
+device in weak inversion, and a 0.4 pF MIM on the cascode gate sets the crossover.
+
+The design was found in a short deck of the sources alone, outside CI: a 300-count down ramp from 0.66 V
+on a 2 pF MIM through the switches' schematic, with the crossing times of VINT against their end-point
+line over 0.2 to 0.6 V, in counts.
+
+| Down sink | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Plain 10/1 cascode on ncas (3/16 diode) | 0.478 | 0.436 | 0.707 |
+| Ideal amplifier (gain 300, no delay), 10/1 cascode | 0.105 | 0.071 | 0.201 |
+| Ideal amplifier, 2/0.5 cascode | 0.022 | 0.019 | 0.036 |
+| PMOS pair, 1 uA tail, 50 fF (crossover 8 MHz, 18 to 45 degrees) | 0.093 | 0.058 | 0.275 |
+| PMOS pair, 0.5 uA tail, 0.4 pF (crossover 1.3 MHz, 63 degrees or more) | 0.123 | 0.052 | 0.333 |
+
+The ideal amplifier showed that the 10/1 cascode's own channel charge in triode still costs 0.2 counts
+at ff_hot, so the cascode is now short. With a real amplifier what is left comes from the loop's tracking
+near the bottom of the range. The cascode gate must rise fastest over the last few counts, where the
+cascode enters triode, and n4k lags by a few millivolts, which the bottoms' drain charge turns into lost
+counts. A faster loop
+(50 fF) tracked better but had 18 to 27 degrees of phase margin, and with a larger 8/4 pair it oscillated
+(model ramp INL of 3.6 LSB at tt and 11 at ff_hot).
+
+The ncas diode decides between the ramp at ff_hot and the match at ss_cold, because it sets n2k at both.
+Figures from `signoff sim signoff/channel.toml model|currents --corner C` with this loop in the sources'
+schematic (switches and comparator extracted, 30 samples for the match):
+
+| ncas diode | ramp_inl_lsb tt / ss_cold / ff_hot | current_match ss_cold |
+|---|---|---|
+| 3/16 (n2k 0.105 V at ss_cold) | ff_hot 0.227 | 1.72 % |
+| 2.6/16 | 0.192 / 0.067 / 0.294 | 1.20 % |
+| 2.5/16 (adopted) | 0.197 / 0.068 / 0.320 | 1.15 % |
+| 2/16 (n2k 0.131 V at ss_cold), 8 MHz loop | 0.170 / not run / 0.219 | 1.45 % |
+
+With the 2.5/16 diode and this loop the schematic gives current_match 1.00 / 1.15 / 0.85 % (tt / ss_cold /
+ff_hot), better than the plain cascode, because the output cascode's own mismatch no longer reaches n4k.
+The column noise is 0.526 / 0.511 / 0.548 mV with the 2.6/16 diode, against 0.523 at ff_hot with the plain
+cascode. The loop's tail adds about 1 uW, and the sequence bench's power at tt is 12.9 uW.
+
+A loop that is too slow (four times the capacitor, or half the tail) still meets the row (0.34 and
+0.38 LSB at ff_hot), so such a slip is not a fault that the model could catch. An ncas diode of the
+reference diodes' width (1.2/16) puts n2k near 0.22 V at ff_hot and the model's INL at 1.62 LSB, while
+the match holds (1.05 %), so that slip is the planted fault of the model.
+
+**Bias diode too long for its row.** A 3/16 ncas diode (now 2.5/16) no longer fits upright in the reference row, so it
 lies flat in a row of its own and the sources grew 5.5 µm. In Tcl `$w5 / 2` with w5 = 3 gave 1, which left
 the diode unconnected (LVS found one net more); the script now divides by 2.0.
 
