@@ -12,7 +12,9 @@ from .sequence import (CODE_CORRECTION, NOMINAL_LSB, OFFSET_LEVEL, SIGN_CLOCK, T
 from .waveform import read_wrdata
 
 # Ramps across the range from a reset at either end (case S1: a wake-up, then a long ramp)
-RAMP_COUNTS = 300
+# 360 counts reach past 0.17 V going down even at the smallest LSB (1.7 mV at ss_cold), so no part of
+# the range is read from a table's end.
+RAMP_COUNTS = 360
 RAMP_FROM = {"up": 0.15, "down": 0.75}
 
 # The column stays at or beyond the ramp's end, so the comparator holds one state throughout as in a
