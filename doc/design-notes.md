@@ -431,33 +431,46 @@ next reset row. That clock is now counted, as at a normal stop.
 
 ## Crossings
 
-`make crossings` ran each block's shortest bench once on the schematic (the current sources too) at the
-crossings of the specification's ranges on 2026-12-23: ff_hot_low (ff, 1.62 V, 85 C), ss_hot_low (ss,
-1.62 V, 85 C), ff_cold_high (ff, 1.98 V, -20 C), ss_passives_low (ss, 1.62 V, -20 C, res and cap low) and
-ff_passives_high (ff, 1.98 V, 85 C, res and cap high). No block stopped working. The noise stays under
-0.6 mV and the comparator under 2.9 ns everywhere. The steering bench's down conversions leave 0.208 LSB at
-ff_passives_high, the most of any corner, so `make crossings` now also runs the 30-row column there
-(`signoff sim crossings/crossings.toml frame --corner ff_passives_high`). Before the logic reset after
-c_max conversions, that column read one code low from row 12 (worst 1.019 LSB, drift 0.034 LSB a
-conversion). With the bound every code matched its ideal code (worst 0.020 LSB, drift 0.033 LSB a
-conversion within each window of 8 rows), on the schematic blocks of the crossings configuration.
+`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges:
+ff_hot_low (ff, 1.62 V, 85 C), ss_hot_low (ss, 1.62 V, 85 C), ff_cold_high (ff, 1.98 V, -20 C),
+ss_passives_low (ss, 1.62 V, -20 C, res and cap low) and ff_passives_high (ff, 1.98 V, 85 C, res and cap
+high). It also runs the 30-row column at ff_passives_high, where the steering bench's down conversions leave
+the most charge. The table below is from `make -j3 crossings` on 2026-12-24, with the current sources, the
+switches and the comparator extracted, on the design of commit d5f7ef0 with the model's 360-count ramps of
+commit e2921b6. No block stopped working and every figure meets its row. The smallest margins
+are the down ramp's INL at ss_hot_low (0.43 LSB), where the bottoms run hot at 1.62 V, and the loop's
+phase margin at ss_passives_low (61 degrees).
+
+Before the reset after c_max conversions, the 30-row column at ff_passives_high read one code low from row
+12 (worst 1.019 LSB, drift 0.034 LSB a conversion, on the schematic blocks of an earlier crossings run).
+With the bound it meets its row.
+
+An earlier crossings run on the schematic blocks gave 0.63 mV of column noise at ff_hot_low, because the
+comparator's schematic integrates its noise over more bandwidth than its drawn layout (design notes of the
+comparator). The crossings now use the extracted blocks, as the channel's configuration does.
 
 | bench | figure | ff_cold_high | ff_hot_low | ff_passives_high | ss_hot_low | ss_passives_low |
 |---|---|---|---|---|---|---|
 | pixel | dark_v | 0.7758 | 0.6031 | 0.8883 | 0.5168 | 0.4042 |
 | pixel | pedestal_mv | -0.05156 | -0.01686 | -0.03021 | -0.02152 | -0.02571 |
-| currents | match_pct | 0.1646 | 0.4613 | 0.4648 | 0.4804 | 0.1727 |
-| currents | iup_bow_pct | 0.01089 | 0.007572 | 0.0066 | 0.007866 | 0.01304 |
-| currents | idn_bow_pct | 0.1508 | 0.4621 | 0.4662 | 0.476 | 0.15 |
-| comparator_0.2 | delay_ns | 1.884 | 2.263 | 2.197 | 2.639 | 2.419 |
-| comparator_0.2 | lag_up_ns | 1.448 | 1.648 | 1.545 | 2.34 | 2.634 |
-| comparator_0.2 | lag_down_ns | 1.52 | 1.718 | 1.62 | 2.469 | 2.695 |
-| comparator_0.2 | offset_mv | 0.3023 | -0.6365 | 0.5592 | -1.299 | -1.036 |
-| comparator_0.6 | delay_ns | 1.986 | 2.381 | 2.294 | 2.788 | 2.653 |
-| comparator_0.6 | lag_up_ns | 1.515 | 1.727 | 1.609 | 2.456 | 2.825 |
-| comparator_0.6 | lag_down_ns | 1.595 | 1.805 | 1.691 | 2.595 | 2.895 |
-| comparator_0.6 | offset_mv | 0.3207 | -0.6171 | 0.5715 | -1.286 | -1.039 |
-| steering | uncounted_up_lsb | -0.00774 | -0.00745 | 0.00461 | -0.00715 | -0.02236 |
-| steering | uncounted_down_lsb | 0.02655 | 0.07097 | 0.208 | 0.07481 | -0.03195 |
-| noise | column_noise_mv | 0.5037 | 0.5872 | 0.5791 | 0.5246 | 0.4639 |
-0 figures missing
+| currents | match_pct | 0.02198 | 0.01852 | 0.01794 | 0.01696 | 0.02077 |
+| currents | iup_bow_pct | 0.01135 | 0.008072 | 0.007097 | 0.008394 | 0.0136 |
+| currents | idn_bow_pct | 0.004279 | 0.006901 | 0.006752 | 0.006922 | 0.004525 |
+| comparator_0.2 | delay_ns | 2.648 | 3.176 | 3.03 | 3.738 | 3.684 |
+| comparator_0.2 | lag_up_ns | 1.765 | 2.132 | 1.969 | 2.888 | 3.644 |
+| comparator_0.2 | lag_down_ns | 1.778 | 2.146 | 1.964 | 2.945 | 3.829 |
+| comparator_0.2 | offset_mv | -0.0917 | -1.029 | 0.5608 | -1.856 | -1.912 |
+| comparator_0.6 | delay_ns | 2.768 | 3.326 | 3.148 | 3.95 | 4.149 |
+| comparator_0.6 | lag_up_ns | 1.832 | 2.22 | 2.038 | 3.017 | 3.904 |
+| comparator_0.6 | lag_down_ns | 1.847 | 2.236 | 2.032 | 3.079 | 4.075 |
+| comparator_0.6 | offset_mv | 0.01106 | -0.8901 | 0.6641 | -1.702 | -1.668 |
+| steering | uncounted_up_lsb | -0.01324 | -0.01235 | 0.00397 | -0.01338 | -0.03699 |
+| steering | uncounted_down_lsb | 0.03577 | 0.04787 | 0.09686 | 0.0507 | -0.00549 |
+| noise | column_noise_mv | 0.489 | 0.544 | 0.5423 | 0.5121 | 0.4632 |
+| model | ramp_inl_up_lsb | 0.0568 | 0.0506 | 0.0485 | 0.0469 | 0.0701 |
+| model | ramp_inl_down_lsb | 0.0976 | 0.3469 | 0.0483 | 0.4279 | 0.2689 |
+| loop | phase_margin_deg | 63.25 | 65.28 | 67.15 | 64.91 | 60.8 |
+| loop | crossover_mhz | 1.392 | 0.5614 | 0.5074 | 0.5726 | 1.474 |
+| startup | settle_us | 39.73 | 48.11 | 42.2 | 49.4 | 41.85 |
+| frame | code_error_lsb | not run | not run | 0.0155 | not run | not run |
+| frame | drift_lsb_per_conversion | not run | not run | 0.00037 | not run | not run |
