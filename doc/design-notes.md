@@ -241,6 +241,17 @@ A loop that is too slow (four times the capacitor, or half the tail) still meets
 reference diodes' width (1.2/16) puts n2k near 0.22 V at ff_hot and the model's INL at 1.62 LSB, while
 the match holds (1.05 %), so that slip is the planted fault of the model.
 
+**The loop drawn.** The amplifier sits between the NMOS cascodes and the reference row: the loads between
+the cascodes, the pair as two 2/2 fingers a side in one row (dummy, A, B, B, A, dummy) in a well of its
+own with its tail above, and the 0.4 pF MIM over the tail and the flat ncas diode. The sources grew from
+434.2 to 450.3 µm. In the clean-clone CI run at commit d5f7ef0 the extracted sources give ramp_inl 0.204 /
+0.073 / 0.353 LSB (tt / ss_cold / ff_hot), current_match 1.18 / 1.33 / 1.03 %, column noise 0.524 / 0.510 /
+0.546 mV, a phase margin of 62.8 to 65.3 degrees and a start-up of 38 to 47 µs. The INL at ff_hot is
+0.03 LSB worse than the schematic's. Copies of the extracted netlist in the short deck traced it to n4k's
+wiring (45 fF, mostly the NMOS array's straps: 16.8 fF to ng, 14.6 fF to VSS, 8.9 fF to n2k) and to the
+plate capacitance that Magic extracts inside the MIM cell on nreg (about 18 fF). The array's track plan was
+left as it was.
+
 **Bias diode too long for its row.** A 3/16 ncas diode (now 2.5/16) no longer fits upright in the reference row, so it
 lies flat in a row of its own and the sources grew 5.5 µm. In Tcl `$w5 / 2` with w5 = 3 gave 1, which left
 the diode unconnected (LVS found one net more); the script now divides by 2.0.
@@ -424,6 +435,12 @@ sample. The column now lies beyond the ramp's end, and the up INL fell to 0.05 L
 3 LSB off. The source node's share at steer-on belongs to the LSB that the transistor benches measure, so
 the model now measures its LSB and reset level as the sequence bench does, from ramps of 20, 60 and 100
 counts with the column at each ramp's end.
+
+**Down table short of the range at ss_cold.** The model's down ramp ran 300 counts from 0.75 V, which at
+ss_cold (1.71 mV a count) ends at 0.245 V, so the table's last value stood in for 0.2 to 0.245 V and the
+INL there was never measured. The ramps now run 360 counts and reach 0.145 V at ss_cold. The ss_cold INL
+did not move (0.0725 LSB, `signoff sim signoff/channel.toml model --corner ss_cold`), because the down
+count there is within 0.4 % of its mid-range value down to 0.2 V.
 
 **Row start during a ramp.** The logic bench found that a row_start arriving during a ramp dropped the
 steering without counting the last clock, so the counter fell one count behind the integrator until the
