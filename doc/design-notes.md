@@ -440,7 +440,7 @@ counts with the column at each ramp's end.
 ss_cold (1.71 mV a count) ends at 0.245 V, so the table's last value stood in for 0.2 to 0.245 V and the
 INL there was never measured. The ramps now run 360 counts and reach 0.145 V at ss_cold. The ss_cold INL
 did not move (0.0725 LSB, `signoff sim signoff/channel.toml model --corner ss_cold`), because the down
-count there is within 0.4 % of its mid-range value down to 0.2 V.
+count there is only 0.4 % short of its mid-range value at 0.2 V.
 
 **Row start during a ramp.** The logic bench found that a row_start arriving during a ramp dropped the
 steering without counting the last clock, so the counter fell one count behind the integrator until the
