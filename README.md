@@ -25,7 +25,7 @@ The clock is 100 MHz.
 | pixel3t | cells/pixel3t.spice | 3T pixel on nfet_01v8_lvt (array cell, used by the testbenches) |
 | colbias | cells/colbias.spice | 2 µA column sink with enable |
 | samplehold | cells/samplehold.spice | CMOS switch with dummies, Csh = 2 pF on cap_mim_m3_1 |
-| isrc | cells/isrc.spice | cascode PMOS up source and low-voltage cascode NMOS down mirror |
+| isrc | cells/isrc.spice | cascode PMOS up source and low-voltage cascode NMOS down mirror with a regulated output cascode |
 | switches | cells/switches.spice | break-before-make steering and the integrator reset T-switch |
 | comparator | cells/comparator.spice | PMOS-input preamplifier, second gain stage, power-down |
 | integrator | cells/integrator.spice | assembly: Cint, switches and their kit-cell drivers |
@@ -55,6 +55,13 @@ reaches the counter through the comparator, a kit buffer and a two-flop synchron
 A reset row converts from VRST. It is the frame's first row, the first row after rst_n, or the row after a
 conversion that saturated at 0 or 255 or that brought the counts since the last reset past 512.
 
+The down source must hold its current while VINT falls to 0.2 V, where its low-voltage cascode leaves
+saturation. A small amplifier in the sources (a 4/2 PMOS pair on n2k and n4k, an NMOS mirror, one source
+unit of tail current and a 0.4 pF MIM) drives the cascode's gate and holds the bottom stacks' drain n4k at
+the diode's n2k, so the bottoms keep their current and their drain charge still down to the bottom of the
+range. The loop crosses over near 0.6 to 1.3 MHz, and the configuration of the sources holds its phase
+margin and its start-up from the supply ramp on the extracted layout.
+
 ## Model
 
 The Python model (`ondeltaramp.conversion`, `ondeltaramp.model`, `ondeltaramp.parameters`) converts rows
@@ -63,7 +70,7 @@ whole channel with the same netlists as the transistor benches (the drawn blocks
 
 | figure | measured by |
 |---|---|
-| one count against VINT, each direction, 0.15 to 0.75 V | a wake-up, then a 300-count ramp from a reset at either end, with the column held at the ramp's end |
+| one count against VINT, each direction, 0.15 to 0.75 V | a wake-up, then a 360-count ramp from a reset at either end, with the column held beyond the ramp's end or at the bottom of the range |
 | comparator offset against the column level, rounding phase | the sequence bench's offset runs at 0.22, 0.4 and 0.6 V |
 | source node's share at steer-on, fixed charge per conversion | ten conversions of set lengths and column positions, fitted per direction |
 | conversion energy, fixed and per count, powered-down power | VDDA over the same conversions |
@@ -129,42 +136,47 @@ Run both into `build/logic`:
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-24, at commit 7c2f8a7
-(`signoff run` on each configuration in `signoff/`, 1231 s on 8 cores). The current sources, the switches
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-24, at commit d5f7ef0
+(`signoff run` on each configuration in `signoff/`, 1239 s on 8 cores). The current sources, the switches
 and the comparator are simulated from their drawn and extracted layouts in every channel row. The pixel,
-the column bias and the sample-and-hold are simulated as schematics with junction areas. Model figures come from the model bench, whose parameters are measured at the same corner on the
-same netlists. The noise row is an estimate from .noise plus sampled kT/C.
+the column bias and the sample-and-hold are simulated as schematics with junction areas. Model figures come
+from the model bench, whose parameters are measured at the same corner on the same netlists. The noise row
+is an estimate from .noise plus sampled kT/C.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| six-sample sequence, worst code error | ≤ 1 LSB | 0.037 | 0.120 | 0.015 | transistors | met |
-| 30-row column after one reset, worst code error | ≤ 1 LSB | 0.038 | 0.121 | 0.109 | transistors | met |
-| dark, dark, mid-grey | ≤ 1 LSB | | | 0.110 | transistors | met |
-| average analog power, 10 µs row | ≤ 15 µW | 11.91 µW | | | transistors | met |
-| up/down current match, 30 samples | ≤ 1.5 % | 1.31 % | 1.44 % | 1.34 % | extracted sources | met |
+| six-sample sequence, worst code error | ≤ 1 LSB | 0.028 | 0.107 | 0.097 | transistors | met |
+| 30-row column after one reset, worst code error | ≤ 1 LSB | 0.030 | 0.107 | 0.099 | transistors | met |
+| dark, dark, mid-grey | ≤ 1 LSB | | | 0.075 | transistors | met |
+| average analog power, 10 µs row | ≤ 15 µW | 12.92 µW | | | transistors | met |
+| up/down current match, 30 samples | ≤ 1.5 % | 1.18 % | 1.33 % | 1.03 % | extracted sources | met |
 | comparator delay, 1.6 mV step, 0.2 and 0.6 V, -20 to 85 C (channel) | ≤ 5 ns | 3.01 to 3.52 ns | 3.68 to 4.18 ns | 2.64 to 3.12 ns | extracted | met |
 | comparator delay, the comparator's own configuration | ≤ 5 ns | 3.02 to 3.53 ns | 3.71 to 4.21 ns | 2.65 to 3.13 ns | extracted | met |
-| noise at 85 C referred to the column | ≤ 0.6 mV | 0.498 mV | 0.483 mV | 0.522 mV | estimate | met |
-| ramp INL over 0.2 to 0.6 V | ≤ 0.5 LSB | 0.511 | 0.074 | 0.610 | model | unmet at tt and ff_hot |
+| noise at 85 C referred to the column | ≤ 0.6 mV | 0.524 mV | 0.510 mV | 0.546 mV | estimate | met |
+| ramp INL over 0.2 to 0.6 V | ≤ 0.5 LSB | 0.204 | 0.073 | 0.353 | model | met |
 | model against transistors, six samples | ≤ 1 LSB | 0 | | | both | met |
-| uncounted charge per row (own row) | ≤ 0.02 LSB | 0.054 | 0.105 | 0.045 | transistors | unmet |
+| uncounted charge per row (own row) | ≤ 0.02 LSB | 0.041 | 0.085 | 0.046 | transistors | unmet |
+| sources alone, current match, 30 samples (own row) | ≤ 1.5 % | 1.17 % | | | extracted | met |
+| down cascode loop, phase margin (own row) | ≥ 45 deg | 64.2 deg | 65.3 deg | 62.8 deg | extracted | met |
+| sources' start-up after a 1 µs supply ramp (own row) | ≤ 70 µs | 38.0 µs | 42.3 µs | 46.9 µs | extracted | met |
 | logic bench failures | 0 | 0 | | | Verilator | met |
 | unknown outputs after reset | 0 | 0 | | | Icarus | met |
 | flow violations (routing DRC, antenna, unrouted) | 0 | 0 | | | OpenROAD | met |
 | worst slack, slow / fast library, 5 % derate | ≥ 0 ns | 0.365 / 0.195 ns | | | OpenROAD | met |
-| energy saving on 30 x 40 frames (stretch) | ≥ 5 | 3.10 | 3.37 | 2.99 | model | unmet |
-| powered-down current at 85 C (stretch) | ≤ 200 nA | 3071 nA | 3048 nA | 3137 nA | transistors | unmet |
+| energy saving on 30 x 40 frames (stretch) | ≥ 5 | 3.10 | 3.38 | 2.99 | model | unmet |
+| powered-down current at 85 C (stretch) | ≤ 200 nA | 3630 nA | 3602 nA | 3700 nA | transistors | unmet |
 
-The ramp INL misses at ff_hot because the down source's count shrinks below about 0.26 V, where its
-low-voltage cascode leaves saturation (see the curves). At tt it misses by 0.011 LSB, because the drawn
-comparator's offset also moves with the common mode by about 0.05 LSB. The uncounted charge is taken over a
-whole row. Down conversions carry most of it at tt and ss_cold, and up conversions at ff_hot. The reset after c_max conversions bounds its sum, and
-the 30-row column meets its row at every corner. The powered-down current includes the reference
-branches of one channel, which an array shares. The saving stays near 3 because every row keeps the
-sources on from clock 0 and the comparator on from clock 151, and because of the reset after 8 conversions.
+The ramp INL is largest at ff_hot, where the down source's regulated cascode enters triode over the last
+counts above 0.2 V and its loop lags a few millivolts behind (see the curves). The drawn comparator's offset
+moves with the common mode by about 0.05 LSB, which the INL includes. The uncounted charge is taken over a
+whole row. Down conversions carry most of it at tt and ss_cold, and up conversions at ff_hot. The reset
+after c_max conversions bounds its sum, and the 30-row column meets its row at every corner. The
+powered-down current includes the reference branches and the down cascode's amplifier of one channel,
+which an array shares. The saving stays near 3 because every row keeps the sources on from clock 0 and the
+comparator on from clock 151, and because of the reset after 8 conversions.
 
 The rounding phase (where a crossing on an integer LSB lands within the clock period at the first
-synchroniser flop) is printed by the sequence benches: 0.429 and 0.398 (up, down) at tt, 0.679 and 0.614 at
+synchroniser flop) is printed by the sequence benches: 0.429 and 0.398 (up, down) at tt, 0.678 and 0.615 at
 ss_cold, 0.339 and 0.323 at ff_hot, so the smallest margin to a code threshold is 0.32 of a period. The
 datasheet, doc/datasheet.md, gives the ports, timing and curves.
 
@@ -176,12 +188,12 @@ The channel tiles at a 20 µm pitch. The drawn blocks stand in one column:
 
 | block | width | height |
 |---|---|---|
-| isrc | 18.56 µm | 434.2 µm |
+| isrc | 18.56 µm | 450.3 µm |
 | comparator | 16.49 µm | 102.7 µm |
 | switches | 11.05 µm | 13.45 µm |
 | Cint, Csh (two 19 x 26 µm MIM units each) | 19.28 µm | about 53 µm each |
 
-The drawn blocks add up to about 550 µm. The column bias, the sample-and-hold switch and the kit cells that
+The drawn blocks add up to about 570 µm. The column bias, the sample-and-hold switch and the kit cells that
 drive the switches are not drawn yet. Cint and Csh lie on the MIM layer and can sit above the devices.
 
 ![Six rows at tt](doc/sequence_tt.png)
@@ -267,5 +279,7 @@ Lay out the conversion control and print its three flow figures (about 5 minutes
     make flow
 
 `make pictures` redraws the layout pictures in `doc/` from the drawn blocks (it needs a Python with the
-`klayout` module, `$PYTHON_EXE` where set). `make crossings` runs each block's shortest bench once at the crossings of the supply, temperature and
-passive ranges (outside CI) and prints a table of their figures.
+`klayout` module, `$PYTHON_EXE` where set). `make -j3 crossings` runs each block's shortest bench, the
+model, the sources' loop gain and their start-up once at the crossings of the supply, temperature and
+passive ranges (outside CI, about 15 minutes on three cores) with the drawn blocks extracted, and prints a
+table of their figures. The design notes keep the last table.
