@@ -136,8 +136,8 @@ Run both into `build/logic`:
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-24, at commit d5f7ef0
-(`signoff run` on each configuration in `signoff/`, 1239 s on 8 cores). The current sources, the switches
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-24, at commit 0ca134d
+(`signoff run` on each configuration in `signoff/`, 1258 s on 8 cores). The current sources, the switches
 and the comparator are simulated from their drawn and extracted layouts in every channel row. The pixel,
 the column bias and the sample-and-hold are simulated as schematics with junction areas. Model figures come
 from the model bench, whose parameters are measured at the same corner on the same netlists. The noise row

@@ -35,6 +35,11 @@ c_max = 8 conversions. The last bound keeps the charge that each conversion leav
 counted (about 0.03 LSB) from adding up over a frame. Both numbers live in cells/window.spice, which the RTL,
 the model and the noise bench read.
 
+The down source holds its count down to 0.2 V through a regulated cascode. An amplifier inside the sources
+holds the bottom stacks' drain at the diode's level while the output cascode leaves saturation at the bottom
+of the range. The amplifier's tail (about 0.5 µA) stays on with the reference branches, and the sources
+settle within 47 µs of a 1 µs supply ramp, so the first row may start 70 µs after power-up.
+
 Because every ramp runs K - 0.5 counts past its sample on average, an up ramp reports 255 for samples above
 about 252 LSB and a down ramp reports 0 for samples below about 4 LSB. Both lie outside the 0.2 to 0.6 V
 range, and a reset row reaches the low codes again.
@@ -68,39 +73,44 @@ cells/window.spice.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-24, at commit 7c2f8a7
-(`signoff run` on each configuration in `signoff/`, 1231 s on 8 cores). The current sources, the switches
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-24, at commit 0ca134d
+(`signoff run` on each configuration in `signoff/`, 1258 s on 8 cores). The current sources, the switches
 and the comparator are simulated from their drawn and extracted layouts in every channel row. The pixel,
-the column bias and the sample-and-hold are simulated as schematics with junction areas. Model figures come from the model bench, whose parameters are measured at the same corner on the
-same netlists. The noise row is an estimate from .noise plus sampled kT/C.
+the column bias and the sample-and-hold are simulated as schematics with junction areas. Model figures come
+from the model bench, whose parameters are measured at the same corner on the same netlists. The noise row
+is an estimate from .noise plus sampled kT/C.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| six-sample sequence, worst code error | ≤ 1 LSB | 0.037 | 0.120 | 0.015 | transistors | met |
-| 30-row column after one reset, worst code error | ≤ 1 LSB | 0.038 | 0.121 | 0.109 | transistors | met |
-| dark, dark, mid-grey | ≤ 1 LSB | | | 0.110 | transistors | met |
-| average analog power, 10 µs row | ≤ 15 µW | 11.91 µW | | | transistors | met |
-| up/down current match, 30 samples | ≤ 1.5 % | 1.31 % | 1.44 % | 1.34 % | extracted sources | met |
+| six-sample sequence, worst code error | ≤ 1 LSB | 0.028 | 0.107 | 0.097 | transistors | met |
+| 30-row column after one reset, worst code error | ≤ 1 LSB | 0.030 | 0.107 | 0.099 | transistors | met |
+| dark, dark, mid-grey | ≤ 1 LSB | | | 0.075 | transistors | met |
+| average analog power, 10 µs row | ≤ 15 µW | 12.92 µW | | | transistors | met |
+| up/down current match, 30 samples | ≤ 1.5 % | 1.18 % | 1.33 % | 1.03 % | extracted sources | met |
 | comparator delay, 1.6 mV step, 0.2 and 0.6 V, -20 to 85 C (channel) | ≤ 5 ns | 3.01 to 3.52 ns | 3.68 to 4.18 ns | 2.64 to 3.12 ns | extracted | met |
 | comparator delay, the comparator's own configuration | ≤ 5 ns | 3.02 to 3.53 ns | 3.71 to 4.21 ns | 2.65 to 3.13 ns | extracted | met |
-| noise at 85 C referred to the column | ≤ 0.6 mV | 0.498 mV | 0.483 mV | 0.522 mV | estimate | met |
-| ramp INL over 0.2 to 0.6 V | ≤ 0.5 LSB | 0.511 | 0.074 | 0.610 | model | unmet at tt and ff_hot |
+| noise at 85 C referred to the column | ≤ 0.6 mV | 0.524 mV | 0.510 mV | 0.546 mV | estimate | met |
+| ramp INL over 0.2 to 0.6 V | ≤ 0.5 LSB | 0.204 | 0.073 | 0.353 | model | met |
 | model against transistors, six samples | ≤ 1 LSB | 0 | | | both | met |
-| uncounted charge per row (own row) | ≤ 0.02 LSB | 0.054 | 0.105 | 0.045 | transistors | unmet |
+| uncounted charge per row (own row) | ≤ 0.02 LSB | 0.041 | 0.085 | 0.046 | transistors | unmet |
+| sources alone, current match, 30 samples (own row) | ≤ 1.5 % | 1.17 % | | | extracted | met |
+| down cascode loop, phase margin (own row) | ≥ 45 deg | 64.2 deg | 65.3 deg | 62.8 deg | extracted | met |
+| sources' start-up after a 1 µs supply ramp (own row) | ≤ 70 µs | 38.0 µs | 42.3 µs | 46.9 µs | extracted | met |
 | logic bench failures | 0 | 0 | | | Verilator | met |
 | unknown outputs after reset | 0 | 0 | | | Icarus | met |
 | flow violations (routing DRC, antenna, unrouted) | 0 | 0 | | | OpenROAD | met |
 | worst slack, slow / fast library, 5 % derate | ≥ 0 ns | 0.365 / 0.195 ns | | | OpenROAD | met |
-| energy saving on 30 x 40 frames (stretch) | ≥ 5 | 3.10 | 3.37 | 2.99 | model | unmet |
-| powered-down current at 85 C (stretch) | ≤ 200 nA | 3071 nA | 3048 nA | 3137 nA | transistors | unmet |
+| energy saving on 30 x 40 frames (stretch) | ≥ 5 | 3.10 | 3.38 | 2.99 | model | unmet |
+| powered-down current at 85 C (stretch) | ≤ 200 nA | 3630 nA | 3602 nA | 3700 nA | transistors | unmet |
 
-The ramp INL misses at ff_hot because the down source's count shrinks below about 0.26 V, where its
-low-voltage cascode leaves saturation (see the curves). At tt it misses by 0.011 LSB, because the drawn
-comparator's offset also moves with the common mode by about 0.05 LSB. The uncounted charge is taken over a
-whole row. Down conversions carry most of it at tt and ss_cold, and up conversions at ff_hot. The reset after c_max conversions bounds its sum, and
-the 30-row column meets its row at every corner. The powered-down current includes the reference
-branches of one channel, which an array shares. The saving stays near 3 because every row keeps the
-sources on from clock 0 and the comparator on from clock 151, and because of the reset after 8 conversions.
+The ramp INL is largest at ff_hot, where the down source's regulated cascode enters triode over the last
+counts above 0.2 V and its loop lags a few millivolts behind (see the curves). The drawn comparator's offset
+moves with the common mode by about 0.05 LSB, which the INL includes. The uncounted charge is taken over a
+whole row. Down conversions carry most of it at tt and ss_cold, and up conversions at ff_hot. The reset
+after c_max conversions bounds its sum, and the 30-row column meets its row at every corner. The
+powered-down current includes the reference branches and the down cascode's amplifier of one channel,
+which an array shares. The saving stays near 3 because every row keeps the sources on from clock 0 and the
+comparator on from clock 151, and because of the reset after 8 conversions.
 
 ## Curves
 
@@ -109,8 +119,9 @@ The curves below are drawn by `make datasheet-plots` from the run folders that `
 
 ![One count against VINT for each source and corner (model bench, extracted sources)](currents.png)
 
-The down source's count shrinks below about 0.26 V, where its low-voltage cascode leaves saturation. This
-sets the ramp INL at ff_hot.
+The down source's count is within 0.5 % of its mid-range value down to 0.25 V at every corner. Below that
+it falls at ff_hot, by about 2 % at 0.22 V and 4 % at 0.2 V, where the regulated cascode enters triode and
+its loop lags the ramp by a few millivolts. This sets the ramp INL at ff_hot.
 
 ![Comparator delay for a 1.6 mV step against temperature and common mode (extracted, in the channel)](comparator_delay.png)
 
@@ -130,7 +141,7 @@ kit's device generators. Each block is at most 20 µm wide and they stand in one
 
 | block | width | height | in the channel's figures |
 |---|---|---|---|
-| isrc | 18.56 µm | 434.2 µm | extracted |
+| isrc | 18.56 µm | 450.3 µm | extracted |
 | switches | 11.05 µm | 13.45 µm | extracted |
 | comparator | 16.49 µm | 102.7 µm | extracted |
 | Cint, Csh | 19.28 µm | about 53 µm each | two 19 x 26 µm MIM units each |
