@@ -112,6 +112,14 @@ powered-down current includes the reference branches and the down cascode's ampl
 which an array shares. The saving stays near 3 because every row keeps the sources on from clock 0 and the
 comparator on from clock 151, and because of the reset after 8 conversions.
 
+Columns that move far between rows use most of the 1 LSB. A column alternating between 20 and 120 LSB
+reads one code low after its down steps (worst 0.970 LSB at tt and 0.931 at ff_hot), because a down
+conversion of 100 LSB counts slightly more per volt than an up one. A column that starts at 200 LSB and
+falls by 16 LSB a row reads its first row, converted from the reset, one code high (201 against 200.015
+at tt and 200.001 at ff_hot). One that climbs by 16 LSB a row from 20 LSB reads 0.021 and 0.927 LSB off.
+These columns ran on transistors, with the extracted core, through the sequence bench (`signoff sim` on
+the design of commit c8826f8) at tt and ff_hot only, outside CI.
+
 ## Curves
 
 The curves below are drawn by `make datasheet-plots` from the run folders that `make check` leaves in
