@@ -92,7 +92,8 @@ crossings: venv cosim layout
 	$(MAKE) $(addprefix crossing-,$(CROSSINGS)) crossing-frame
 	$(PYTHON) -m ondeltaramp.crossings build/crossings
 
-crossing-%:
+crossing-%: venv cosim layout
+	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  echo "$$bench at $*"; \
 	  signoff sim crossings/crossings.toml $$bench --corner $* --out build/crossings/run.$$bench.$* \
@@ -105,7 +106,8 @@ crossing-%:
 	    || echo "comparator failed at $*, $$vcm V"; \
 	done
 
-crossing-frame:
+crossing-frame: venv cosim layout
+	mkdir -p build/crossings
 	echo "frame at ff_passives_high"
 	signoff sim crossings/crossings.toml frame --corner ff_passives_high --out build/crossings/run.frame.ff_passives_high \
 	  > build/crossings/frame.ff_passives_high.log 2>&1 || echo "frame failed at ff_passives_high"

@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from . import measure, spice
+from .bench import IREF
 
 # The source is idle on VRST (0.18 V), dumps into the column and ramps on Cint over the range
 LEVELS = [0.18, 0.2, 0.3, 0.4, 0.6]
@@ -94,7 +95,7 @@ def deck(corner, netlist, level, output):
     return (f"* down cascode loop gain, IDN at {level} V\n"
             f".include {corner.header}\n{netlist}\n"
             f"Vdda vdda 0 {corner.vdd}\n"
-            "Iref vdda iref 400n\n"
+            f"Iref vdda iref {IREF:g}\n"
             "xsrc iref iup idn vdda 0 isrc\n"
             "Vup iup 0 0.4\n"
             f"Vdn idn 0 {level}\n"
