@@ -113,12 +113,13 @@ which an array shares. The saving stays near 3 because every row keeps the sourc
 comparator on from clock 151, and because of the reset after 8 conversions.
 
 Columns that move far between rows use most of the 1 LSB. A column alternating between 20 and 120 LSB
-reads one code low after its down steps (worst 0.970 LSB at tt and 0.931 at ff_hot), because a down
-conversion of 100 LSB counts slightly more per volt than an up one. A column that starts at 200 LSB and
-falls by 16 LSB a row reads its first row, converted from the reset, one code high (201 against 200.015
-at tt and 200.001 at ff_hot). One that climbs by 16 LSB a row from 20 LSB reads 0.021 and 0.927 LSB off.
-These columns ran on transistors, with the extracted core, through the sequence bench (`signoff sim` on
-the design of commit c8826f8) at tt and ff_hot only, outside CI.
+reads one code low after its down steps (worst 0.970, 0.894 and 0.931 LSB at tt, ss_cold and ff_hot),
+because a down conversion of 100 LSB counts slightly more per volt than an up one. A reset row high in
+the range reads one code high (201 against 200.015 at tt, 121 against 120.089 at ss_cold). A column that
+climbs by 16 LSB a row from 20 LSB reads 0.021, 0.914 and 0.927 LSB off, and a still column 0.030, 0.107
+and 0.100 LSB. At ss_cold the pixel's column reaches only 0.404 V, so the columns there stay below
+131 LSB. These columns ran on transistors, with the extracted core, through the sequence bench
+(`signoff sim` on the design of commit 8116998), outside CI.
 
 ## Curves
 

@@ -252,23 +252,33 @@ wiring (45 fF, mostly the NMOS array's straps: 16.8 fF to ng, 14.6 fF to VSS, 8.
 plate capacitance that Magic extracts inside the MIM cell on nreg (about 18 fF). The array's track plan was
 left as it was.
 
-**Whole columns with the loop.** Three held-out columns ran through the sequence bench outside CI, with
-the current sources, switches and comparator extracted (`signoff sim` on a configuration that adds them to
-the channel's): a climb from 20 LSB in 16-LSB steps for twelve rows, a descent from 200 LSB in 16-LSB
-steps, and a zigzag between 20 and 120 LSB for twelve rows. The plain cascode is the design of commit
-9883089, the loop that of commit c8826f8. Worst |code - ideal| in LSB, with the drift against the counter
-before the reset in LSB a conversion:
+**Whole columns with the loop.** Held-out columns ran through the sequence bench outside CI, with the
+current sources, switches and comparator extracted (`signoff sim` on a configuration that adds them to
+the channel's): a still column at 20 LSB for sixteen rows, a climb from 20 LSB in 16-LSB steps for twelve
+rows, a descent from 200 LSB in 16-LSB steps, and a zigzag between 20 and 120 LSB for twelve rows. At
+ss_cold the pixel's column reaches only 0.404 V (about 131 LSB), so there the climb stops at 116 LSB and
+the descent starts at 120 LSB, and both then hold still. The plain cascode is the design of commit
+9883089, the loop that of commits c8826f8 and 8116998 (the same circuits). Worst |code - ideal| in LSB,
+with the drift against the counter before the reset in LSB a conversion:
 
-| Column | Down sink | tt | ff_hot |
-|---|---|---|---|
-| climb | plain cascode | 0.035 (drift 0.031) | 1.015 (0.044) |
-| climb | loop | 0.021 (0.030) | 0.927 (0.045) |
-| descent | plain cascode | 1.042 (-0.078) | 1.015 (-0.160) |
-| descent | loop | 0.986 (-0.047) | 0.999 (-0.066) |
-| zigzag | plain cascode | 0.035 (0.037) | 0.015 (-0.099) |
-| zigzag | loop | 0.970 (0.084) | 0.931 (0.173) |
+| Column | Down sink | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| still | loop | 0.030 (-0.010) | 0.107 (-0.013) | 0.100 (0.003) |
+| climb | plain cascode | 0.035 (drift 0.031) | not run | 1.015 (0.044) |
+| climb | loop | 0.021 (0.030) | 0.914 (0.014) | 0.927 (0.045) |
+| descent | plain cascode | 1.042 (-0.078) | not run | 1.015 (-0.160) |
+| descent | loop | 0.986 (-0.047) | 0.911 (-0.034) | 0.999 (-0.066) |
+| zigzag | plain cascode | 0.035 (0.037) | not run | 0.015 (-0.099) |
+| zigzag | loop | 0.970 (0.084) | 0.894 (0.053) | 0.931 (0.173) |
 
-The loop brings the climb and the descent inside 1 LSB at both corners, and halves the descent's drift,
+The model's own worst six-sample class at each corner (a climb from 20 LSB, ending at 100 LSB at tt and
+ss_cold and at 85 LSB at ff_hot, found over the 1558 legal classes with the parameters of the clean-clone
+CI run) read on transistors the model's codes exactly, with 0.021 / 0.093 / 0.100 LSB against the
+model's 0.024 / 0.101 / 0.015. At ss_cold the reset rows high in the range read one code high (121
+against 120.089 in the descent, 117 against 116.086 in the climb's reset row), which is the bend of the
+transfer at the top of the range. A reset row is an up conversion, so the down sink takes no part in it.
+
+The loop brings the climb and the descent inside 1 LSB at every corner that was run, and halves the descent's drift,
 but it takes most of the zigzag's margin. With the loop a down conversion of 100 LSB counts more per volt
 than an up one, and the zigzag reads one code low after its down steps. With the plain cascode the
 zigzag's drift at ff_hot was about as large with the other sign, where the rounding phase (about 0.34 of
@@ -278,8 +288,9 @@ below it with the loop, while the down source node's share at steer-on is 0.87 t
 0.58 % for the up node. With the plain cascode the kick of n4k at steer-on grew with the step and more
 than made up for the short down step. With the loop n4k is held and kicks far less, and the difference of
 the two shares is left. The reset after c_max bounds the error. With the loop every column above reads
-within 1 LSB, but a zigzag of larger steps can be expected to read further off. The climb and the descent are open cases of the review of the drawn core, and the up-down
-difference of the steer-on share is a further term of the same kind.
+within 1 LSB, but a zigzag of larger steps can be expected to read further off. The climb and the
+descent are open cases of the review of the drawn core, and the up-down difference of the steer-on share
+is a further term of the same kind.
 
 **Bias diode too long for its row.** A 3/16 ncas diode (now 2.5/16) no longer fits upright in the reference row, so it
 lies flat in a row of its own and the sources grew 5.5 µm. In Tcl `$w5 / 2` with w5 = 3 gave 1, which left
