@@ -119,7 +119,7 @@ the range reads one code high (201 against 200.015 at tt, 121 against 120.089 at
 climbs by 16 LSB a row from 20 LSB reads 0.021, 0.914 and 0.927 LSB off, and a still column 0.030, 0.107
 and 0.100 LSB. At ss_cold the pixel's column reaches only 0.404 V, so the columns there stay below
 131 LSB. These columns ran on transistors, with the extracted core, through the sequence bench
-(`signoff sim` on the design of commit 8116998), outside CI.
+(`signoff sim` on commits c8826f8 and 8116998, whose circuits are the same), outside CI.
 
 ## Curves
 
