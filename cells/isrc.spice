@@ -75,12 +75,17 @@ xn4k IDN nreg n4k VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * Down cascode loop
 * The amplifier holds n4k at the diode's n2k, so the bottoms keep their current and their drain charge
 * still while the cascode leaves saturation at the bottom of the range.
-xat ntail pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; one source unit: about 0.5 uA of tail
-xaa na n2k ntail VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4/2: PMOS inputs sit at 0.1 to 0.15 V, and the pair's Vsg lifts the output to the cascode gate
-xab nreg n4k ntail VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xla na na VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/4: mirror pole well above the loop's crossover
-xlb nreg na VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcc nreg VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pF: crossover near 1.3 MHz with 64 degrees or more, below the n4k pole
+xat0 ntail pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; two source units: about 1.1 uA of tail, so the pair's gm outweighs the loads'
+xat1 ntail pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xaa0 na n2k ntail VDDA sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 24/2 a side in two 12/2 units: PMOS for inputs at 0.1 to 0.15 V, about 1.2 mV rms of offset, and a gate load on n4k that the ramp allows
+xaa1 na n2k ntail VDDA sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xab0 nreg n4k ntail VDDA sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xab1 nreg n4k ntail VDDA sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xla0 na na VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2/12 a side in two 1/12 units, ABBA: strong inversion, so the loads' mismatch reaches the input at about half
+xla1 na na VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlb0 nreg na VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlb1 nreg na VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcc nreg VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=26 ; 0.73 pF: crossover near 1.2 MHz with 50 degrees or more, below the n4k pole
 xn4a1 n4k ng n4a1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; matched to the diode
 xn4a2 n4a1 ng n4a2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xn4a3 n4a2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58

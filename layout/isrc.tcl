@@ -89,9 +89,10 @@ set nd [device nfet_01v8 w 4.5 l 2 nf 1 guard 0]
 set pk [device pfet_01v8 w 9 l 1 nf 2 guard 0]
 set nk [device nfet_01v8 w 5 l 1 nf 2 guard 0]
 set cascode [device nfet_01v8_lvt w 4 l 0.5 nf 1 guard 0 botc 0]
-set input [device pfet_01v8 w 2 l 2 nf 1 guard 0 topc 0]
-set load [device nfet_01v8 w 1 l 4 nf 1 guard 0]
-set hold [device cap_mim_m3_1 w 14 l 14]
+set wp 12
+set input [device pfet_01v8 w $wp l 2 nf 1 guard 0 topc 0]
+set load [device nfet_01v8 w 1 l 12 nf 1 guard 0]
+set hold [device cap_mim_m3_1 w 14 l 26]
 set p4 [device pfet_01v8 w 1.2 l 10 nf 1 guard 0]
 set n0 [device nfet_01v8 w 1.2 l 18 nf 1 guard 0]
 set w5 2.5
@@ -117,27 +118,31 @@ set ynstrap(n4k) 164.8
 set ynstrap(n2k) 165.7
 set yk 170.3
 
-# Rows from the loop up
-set ylow 176.5
-set ywell(bottom) 177.56
-set ypair 180.5
-set ytail 185.8
-set ywell(top) 189.18
-set yhigh 190.24
-set ycap 192.2
-set y5 193.1
-set yr 206.8
-set ynring 218.02
+# Rows from the loop up, with the pair's rows set by its width
+set yl [expr {$yk + 11.0}]
+set ylow [expr {$yl + 8.2}]
+set ywell(bottom) [expr {$ylow + 1.06}]
+set ygate [expr {$ywell(bottom) + 1.8}]
+set ypair [expr {$ygate + $wp / 2.0 + 0.14}]
+set ysd [expr {$ypair + $wp / 2.0 + 0.18}]
+set ytail(0) [expr {$ysd + 4.12}]
+set ytail(1) [expr {$ytail(0) + 5.8}]
+set ywell(top) [expr {$ytail(1) + 3.38}]
+set yhigh [expr {$ywell(top) + 1.06}]
+set ycap [expr {$yhigh + 7.96}]
+set y5 [expr {$yhigh + 2.86}]
+set yr [expr {$yhigh + 28.56}]
+set ynring [expr {$yr + 11.22}]
 
 # Rows of the PMOS region, bottom up
-set ypring 219.08
-set yx 221.1
-set yc 227.8
-set ypstrap(pg) 233.5
-set ypstrap(p3k) 234.3
-set ypstrap(p2k) 235.1
-set ypstrap(p1k) 235.9
-set yp(13) 237.86
+set ypring [expr {$ynring + 1.06}]
+set yx [expr {$ypring + 2.02}]
+set yc [expr {$ypring + 8.72}]
+set ypstrap(pg) [expr {$ypring + 14.42}]
+set ypstrap(p3k) [expr {$ypring + 15.22}]
+set ypstrap(p2k) [expr {$ypring + 16.02}]
+set ypstrap(p1k) [expr {$ypring + 16.82}]
+set yp(13) [expr {$ypring + 18.78}]
 for {set j 12} {$j >= 1} {incr j -1} { set yp($j) [expr {$yp(13) + $end + (12 - $j) * $pitch}] }
 set yp(0) [expr {$yp(1) + $end}]
 set ytop [expr {$yp(0) + 2.0}]
@@ -412,28 +417,37 @@ rect m1 [expr {$x - 0.23}] [expr {$ycascode + 2.0}] [expr {$x + 0.23}] [expr {$y
 rect m1 [expr {$x - 0.23}] [expr {$yk + 3.0}] 5.5 [expr {$yk + 3.4}]
 via1 5.3 [expr {$yk + 3.2}]
 
+# Carry nreg from the cascode gate to its riser
+hwire m2 [expr {$yk + 3.2}] 5.1 10.0
+via2 9.8 [expr {$yk + 3.2}]
+
 # ---- Loop loads ----
 
-# Place the loads, dummies outside
-foreach name {load_d0 load_a load_b load_d1} x {5.75 7.85 9.95 12.05} { place $load $name $x $yk 90 }
+# Place the loads ABBA in a row of their own above the cascodes
+foreach name {load_a0 load_b0 load_b1 load_a1} x {6.5 8.6 10.7 12.8} { place $load $name $x $yl 90 }
 
-# Tie the loads to VSS
-foreach x {5.75 12.05} {
-    rect m1 [expr {$x - 0.89}] [expr {$yk - 2.26}] [expr {$x + 0.89}] [expr {$yk + 2.26}]
+# Tie the sources to VSS
+rect m1 1.0 [expr {$yl - 6.8}] 13.3 [expr {$yl - 6.18}]
+
+# Join every gate and tie them to the first diode's drain
+foreach a {7.16 9.26 11.36} { rect m1 $a [expr {$yl - 5.9}] [expr {$a + 0.78}] [expr {$yl + 5.9}] }
+rect m1 6.85 [expr {$yl + 5.7}] 7.39 [expr {$yl + 6.26}]
+
+# Join the na drains
+foreach x {6.5 12.8} {
+    rect m1 [expr {$x - 0.2}] [expr {$yl + 6.03}] [expr {$x + 0.2}] [expr {$yl + 7.4}]
+    via1 $x [expr {$yl + 7.2}]
 }
-rect m1 1.0 [expr {$yk - 2.7}] 12.94 [expr {$yk - 2.15}]
+hwire m2 [expr {$yl + 7.2}] 6.3 13.0
+via2 7.85 [expr {$yl + 7.2}]
 
-# Wire the na diode
-rect m1 8.51 [expr {$yk - 1.9}] 9.29 [expr {$yk + 1.9}]
-rect m1 8.2 [expr {$yk + 1.6}] 8.74 [expr {$yk + 2.26}]
-via1 7.85 [expr {$yk + 2.15}]
-via2 7.85 [expr {$yk + 2.15}]
-
-# Wire nreg to the cascode
-rect m1 9.75 [expr {$yk + 2.03}] 10.15 [expr {$yk + 3.4}]
-via1 9.95 [expr {$yk + 3.2}]
-hwire m2 [expr {$yk + 3.2}] 5.1 10.15
-via2 9.8 [expr {$yk + 3.2}]
+# Join the nreg drains onto the riser
+foreach x {8.6 10.7} {
+    rect m1 [expr {$x - 0.2}] [expr {$yl + 6.03}] [expr {$x + 0.2}] [expr {$yl + 6.7}]
+    via1 $x [expr {$yl + 6.5}]
+}
+hwire m2 [expr {$yl + 6.5}] 8.4 10.9
+via2 9.8 [expr {$yl + 6.5}]
 
 # ---- Loop input pair and tail ----
 
@@ -443,53 +457,55 @@ foreach name {pair_d0 pair_a0 pair_b0 pair_b1 pair_a1 pair_d1} x $xpair { place 
 
 # Tie the dummies to VDDA
 foreach x {2.675 16.925} {
-    rect m1 [expr {$x - 1.26}] [expr {$ypair - 1.255}] [expr {$x + 1.26}] [expr {$ypair + 1.18}]
+    rect m1 [expr {$x - 1.26}] [expr {$ygate - 0.115}] [expr {$x + 1.26}] $ysd
 }
 rect m1 1.0 [expr {$ypair - 0.5}] 1.415 [expr {$ypair + 0.5}]
 rect m1 18.185 [expr {$ypair - 0.5}] 18.6 [expr {$ypair + 0.5}]
 
 # Drop n4k to its strap
-rect m1 7.395 [expr {$ypair - 1.255}] 12.205 [expr {$ypair - 1.025}]
-rect m1 10.8 [expr {$ypair - 2.2}] 11.2 [expr {$ypair - 1.025}]
-stack12 11.0 [expr {$ypair - 2.0}]
-vwire m3 11.0 $ynstrap(n4k) [expr {$ypair - 2.0}]
+rect m1 7.395 [expr {$ygate - 0.115}] 12.205 [expr {$ygate + 0.115}]
+rect m1 10.8 [expr {$ygate - 1.06}] 11.2 [expr {$ygate + 0.115}]
+stack12 11.0 [expr {$ygate - 0.86}]
+vwire m3 11.0 $ynstrap(n4k) [expr {$ygate - 0.86}]
 
 # Drop n2k to its track
-via1 5.525 [expr {$ypair - 1.14}]
-via1 14.3 [expr {$ypair - 1.14}]
-hwire m2 [expr {$ypair - 1.14}] 5.325 14.5
-via2 14.3 [expr {$ypair - 1.14}]
-vwire m3 14.3 [expr {$yk + 2.0}] [expr {$ypair - 1.14}]
+via1 5.525 $ygate
+via1 14.3 $ygate
+hwire m2 $ygate 5.325 14.5
+via2 14.3 $ygate
+vwire m3 14.3 [expr {$yk + 2.0}] $ygate
 
 # Run nreg down and up
-rect m1 9.405 [expr {$ypair - 0.82}] 10.195 [expr {$ypair + 1.18}]
-stack12 9.8 [expr {$ypair + 0.8}]
-vwire m3 9.8 [expr {$yk + 3.2}] [expr {$ypair + 3.1}]
-via3 9.8 [expr {$ypair + 3.1}]
-vwire m4 9.8 [expr {$ypair + 3.1}] [expr {$ycap - 6.6}]
+rect m1 9.405 [expr {$ysd - $wp}] 10.195 $ysd
+stack12 9.8 [expr {$ysd - 0.38}]
+vwire m3 9.8 [expr {$yk + 3.2}] [expr {$ysd + 1.92}]
+via3 9.8 [expr {$ysd + 1.92}]
+vwire m4 9.8 [expr {$ysd + 1.92}] [expr {$ycap - 12.6}]
 
 # Drop na to its load
-rect m1 4.265 [expr {$ypair + 1.0}] 4.495 [expr {$ypair + 1.5}]
-via1 4.38 [expr {$ypair + 1.5}]
-rect m1 15.105 [expr {$ypair + 1.0}] 15.335 [expr {$ypair + 1.7}]
-rect m1 14.6 [expr {$ypair + 1.3}] 15.335 [expr {$ypair + 1.7}]
-via1 14.8 [expr {$ypair + 1.5}]
-hwire m2 [expr {$ypair + 1.5}] 4.18 15.0
-via2 7.85 [expr {$ypair + 1.5}]
-vwire m3 7.85 [expr {$yk + 2.15}] [expr {$ypair + 1.5}]
+rect m1 4.265 [expr {$ysd - 0.18}] 4.495 [expr {$ysd + 0.32}]
+via1 4.38 [expr {$ysd + 0.32}]
+rect m1 15.105 [expr {$ysd - 0.18}] 15.335 [expr {$ysd + 0.52}]
+rect m1 14.6 [expr {$ysd + 0.12}] 15.335 [expr {$ysd + 0.52}]
+via1 14.8 [expr {$ysd + 0.32}]
+hwire m2 [expr {$ysd + 0.32}] 4.18 15.0
+via2 7.85 [expr {$ysd + 0.32}]
+vwire m3 7.85 [expr {$yl + 7.2}] [expr {$ysd + 0.32}]
 
 # Join ntail to the tail
 foreach x {6.95 12.65} {
-    rect m1 [expr {$x - 0.395}] [expr {$ypair - 0.82}] [expr {$x + 0.395}] [expr {$ypair + 2.3}]
-    via1 $x [expr {$ypair + 2.1}]
+    rect m1 [expr {$x - 0.395}] [expr {$ysd - $wp}] [expr {$x + 0.395}] [expr {$ysd + 1.12}]
+    via1 $x [expr {$ysd + 0.92}]
 }
-hwire m2 [expr {$ypair + 2.1}] 1.455 12.85
-place $pu tail 9.8 $ytail
-via1 1.655 $ytail
-vwire m2 1.655 [expr {$ypair + 2.1}] $ytail
+hwire m2 [expr {$ysd + 0.92}] 1.455 12.85
+foreach i {0 1} {
+    place $pu tail$i 9.8 $ytail($i)
+    via1 1.655 $ytail($i)
+}
+vwire m2 1.655 [expr {$ysd + 0.92}] $ytail(1)
 
-# Tie the tail source to VDDA
-rect m1 17.83 [expr {$ytail - 0.5}] 18.6 [expr {$ytail + 0.5}]
+# Tie the tail sources to VDDA
+foreach i {0 1} { rect m1 17.83 [expr {$ytail($i) - 0.5}] 18.6 [expr {$ytail($i) + 0.5}] }
 
 # Feed the well's ring from the PMOS ring down the right edge, because both capacitors keep
 # unrelated metal 3 at 1.34 um and leave no room for a via between them.
@@ -498,8 +514,8 @@ vwire m3 18.73 [expr {$ywell(top) - 0.17}] [expr {$ypring + 0.17}]
 stack13 18.73 [expr {$ypring + 0.17}]
 
 # Lift pg to the kick
-via1 17.4 [expr {$ytail - 2.57}]
-vwire m2 17.5 [expr {$ytail - 2.57}] [expr {$yr - 4.7}]
+foreach i {0 1} { via1 17.4 [expr {$ytail($i) - 2.57}] }
+vwire m2 17.5 [expr {$ytail(0) - 2.57}] [expr {$yr - 4.7}]
 
 # ---- Hold capacitor and ncas diode ----
 

@@ -292,6 +292,63 @@ within 1 LSB, but a zigzag of larger steps can be expected to read further off. 
 descent are open cases of the review of the drawn core, and the up-down difference of the steer-on share
 is a further term of the same kind.
 
+**Offset of the down cascode loop.** Over the sources' 100-sample mismatch run on the schematic the worst
+up/down match was 1.52 % at ss_cold and up to 1.50 % at the cold crossings, because the loop held n4k at
+n2k only to within its own offset (4.04 mV rms at ss_cold). n2k sits near 0.115 V at ss_cold, at the edge
+of the bottom stacks' saturation, so the down current moves by about 0.085 % per mV of offset, which gave
+about 0.35 % rms of the 0.52 % spread. The 4/2 pair gave 2.9 mV rms of the offset. The 1/4 loads ran in
+moderate inversion at nearly the pair's gm/Id, so their own mismatch reached the input almost whole and
+gave the rest.
+
+The loop now has two source units of tail (about 1.1 µA), a 24/2 pair a side drawn as two 12/2 units in
+one row (dummy, A, B, B, A, dummy), 2/12 loads a side drawn as two 1/12 units (A, B, B, A) in a row of
+their own above the cascodes, and a 14 x 26 MIM (0.73 pF). The long loads run in strong inversion and
+the larger tail raises the pair's gm against theirs, so the loads' mismatch reaches the input at about
+half. The capacitor grew with the pair's gm to keep the crossover near 1.2 MHz. The sources grew from
+450.3 to 491.2 µm.
+
+The attempts below are on the schematic. Offset and match come from `signoff sim
+signoff/isrc_schematic.toml isrc --corner ss_cold` (samples in brackets), the phase margin from `signoff
+sim signoff/isrc.toml loop --schematic`, and the INL from `signoff sim signoff/channel.toml model --corner
+ff_hot --schematic`.
+
+| Loop | Offset at ss_cold | Worst match at ss_cold | Phase margin at ff_hot | ramp_inl_lsb at ff_hot |
+|---|---|---|---|---|
+| 4/2 pair, 1/4 loads, one tail unit, 0.4 pF (before) | 4.04 mV (100) | 1.52 % (100) | 63.5 deg | 0.335 |
+| 16/2 pair, 2/8 loads, one tail unit, 0.4 pF | 1.65 mV (30) | 1.25 % (30) | 53.4 deg | not run |
+| 32/2 pair, 2/8 loads, two tail units, 0.72 pF | 1.17 mV (30) | 0.81 % (30) | 53.4 deg | 0.371 |
+| 16/2 pair, two 1/8 loads a side, two tail units, 0.64 pF | 1.78 mV (100) | 1.10 % (100) | 53.5 deg | 0.332 |
+| 24/2 pair, two 1/12 loads a side, two tail units, 0.73 pF (adopted) | 1.25 mV (100) | 1.03 % (100) | 50.8 deg | 0.369 |
+
+With one tail unit, longer loads pulled the mirror pole down towards the crossover, and the phase margin
+fell to between 46 and 53 degrees before the offset came below 1.2 mV. The pair's gate area loads n4k, and
+the ramp pays for it at ff_hot (0.37 LSB with a 32/2 pair, 0.33 LSB with a 16/2 pair). The adopted loop
+takes a pair between the two and leaves the rest of the offset to the long loads.
+
+Figures of the sources before (the design of commit 50f82c6) and after. Schematic rows come from
+`signoff sim signoff/isrc_schematic.toml isrc` over 100 samples, the cold crossings from the same run with
+`--at vdd=V --at temp=-20`, the drawn block's rows from `signoff run signoff/isrc.toml` and `signoff sim
+signoff/isrc.toml`, and the channel's rows from `signoff sim signoff/channel.toml BENCH` with the sources
+extracted.
+
+| Figure | Before | After |
+|---|---|---|
+| Worst match, schematic, tt / ss_cold / ff_hot | 1.34 / 1.52 / 1.13 % | 0.91 / 1.03 / 0.81 % |
+| Worst match, schematic, ss 1.98 V / tt 1.62 V / ff 1.62 V / ff 1.98 V, all at -20 C | 1.50 / 1.50 / 1.48 / 1.46 % | 1.02 / 1.03 / 1.03 / 1.02 % |
+| Skew sigma, schematic, tt / ss_cold / ff_hot | 0.45 / 0.52 / 0.39 % | 0.34 / 0.38 / 0.30 % |
+| Loop offset sigma, schematic, tt / ss_cold / ff_hot | 4.15 / 4.04 / 4.24 mV | 1.27 / 1.25 / 1.30 mV |
+| isrc_match, extracted, 30 samples at tt | 1.17 % | 0.87 % |
+| isrc_startup, extracted, tt / ss_cold / ff_hot | 38 / 42 / 47 µs | 40.8 / 43.6 / 49.4 µs |
+| isrc_phase_margin, extracted, tt / ss_cold / ff_hot | 64.2 / 65.3 / 62.8 deg | 51.5 / 52.3 / 50.0 deg |
+| ramp_inl_lsb, tt / ss_cold / ff_hot | 0.204 / 0.073 / 0.353 | 0.195 / 0.072 / 0.400 |
+| source_noise_mv, tt / ss_cold / ff_hot | 0.458 / 0.455 / 0.461 | 0.447 / 0.444 / 0.450 |
+| column_noise_mv, tt / ss_cold / ff_hot | 0.524 / 0.510 / 0.546 | 0.515 / 0.500 / 0.537 |
+| current_match, 30 samples, tt / ss_cold / ff_hot | 1.18 / 1.33 / 1.03 % | 0.87 / 0.99 / 0.76 % |
+
+The pair's gate load on n4k costs 13 degrees of phase margin and 0.05 LSB of ramp INL at ff_hot, and the
+start-up is about 2 µs slower. The larger pair and loads put less noise on n4k, and the column noise fell
+by about 0.01 mV at every corner.
+
 **Bias diode too long for its row.** A 3/16 ncas diode (now 2.5/16) no longer fits upright in the reference row, so it
 lies flat in a row of its own and the sources grew 5.5 µm. In Tcl `$w5 / 2` with w5 = 3 gave 1, which left
 the diode unconnected (LVS found one net more); the script now divides by 2.0.
