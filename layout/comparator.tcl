@@ -358,20 +358,78 @@ dual hold sky130_fd_pr__nfet_01v8 0.42 0.15 $column $y d1 VSS d2 enb enb
 
 # output hold on x
 set y [next 0.9 1.3]
+set nx_y $y
 narrow nx sky130_fd_pr__nfet_01v8 0.42 0.15 $column $y x VSS enb
 
 # second stage
 set y [next 1.7 1.7]
+set n78_y $y
 dual_wide n78 sky130_fd_pr__nfet_01v8_lvt 1.8 0.3 $column $y mir VSS x d2 d1
 
 # third stage
 set y [next 1.55 1.55]
+set ny_y $y
 single ny sky130_fd_pr__nfet_01v8_lvt 1.9 0.3 $column $y y VSS d2
 
 # output gate pull-downs on y and enb, sharing COMP
 set y [next 1.32 1.32]
 dual no sky130_fd_pr__nfet_01v8 0.42 0.15 $column $y VSS COMP VSS y enb
 set shield_tap [expr {$y + 0.21 + 0.95}]
+set no_y $y
+
+# Overload recovery, drawn beside the later stages rather than in rows of their own: a row here would
+# lengthen the x and y tracks, whose wire sets the delay and the ramp lag (four rows cost 2.3 fF on x,
+# 2.9 fF on y and 0.5 ns of lag). Each terminal is led on metal1 to a level that no stub of the
+# column uses, and joins its track or an existing stub of its net there.
+proc lead {x y1 y2 {half 0.1}} {
+    paintbox metal1 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+proc bar {x1 x2 y} {
+    paintbox metal2 [expr {min($x1, $x2) - 0.16}] [expr {$y - 0.16}] [expr {max($x1, $x2) + 0.16}] [expr {$y + 0.16}]
+}
+# free levels between the column's stubs
+set lv_cen [expr {$nx_y + 0.97}]
+set lv_ven [expr {(($nx_y - 0.965) + ($n78_y + 1.275)) / 2.0}]
+set lv_xa [expr {$n78_y - 0.6}]
+set lv_ya [expr {$ny_y + 0.475}]
+set lv_x [expr {(($ny_y - 0.475) + ($no_y + 1.16)) / 2.0}]
+set lv_d2 [expr {$no_y + 0.08}]
+set lv_y [expr {$no_y - 0.585}]
+set side_r 6.15
+set side_l 1.95
+
+# On the left, above the y track's top end: XR1B from VDDA, its gate (CMP_EN) contacted above, and
+# below it XR1A onto the second stage's x stub, its gate (y) contacted below and led down to the top of
+# the y track. Neither lead crosses the other stage's track.
+set c $lv_ven
+device r1b sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 1 $side_l [expr {$c + 0.155}] 1 0
+set s0 [strip $side_l 0.5 1 0]
+set s1 [strip $side_l 0.5 1 1]
+stub VDDA $s0 $lv_ven
+lead $side_l [expr {$c + 0.485}] $lv_cen 0.145
+stub CMP_EN $side_l $lv_cen
+set rn_top [expr {$c - 0.16}]
+set c $lv_xa
+device r1a sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 1 $side_l [expr {$c - 0.155}] 0 1
+lead $s1 $rn_top [expr {$c + 0.16}]
+via1 $s0 $lv_xa
+bar $s0 [expr {$column + 0.59}] $lv_xa
+lead $side_l [expr {$c - 0.485}] $lv_ya 0.145
+via1 $side_l $lv_ya
+bar $side_l [track_x y] $lv_ya
+
+# On the right, XR2 beside the output gate's pull-downs: gate (x) contacted above and led up to its
+# own x stub, d2 out at the centre, y led down onto the pull-downs' y stub, away from d2's stubs
+set c $lv_d2
+device r2 sky130_fd_pr__nfet_01v8 0.42 0.15 1 $side_r [expr {$c + 0.155}] 1 0
+set s0 [strip $side_r 0.15 1 0]
+set s1 [strip $side_r 0.15 1 1]
+stub d2 $s1 $lv_d2
+lead $side_r [expr {$c + 0.485}] $lv_x 0.145
+stub x $side_r $lv_x
+lead $s0 [expr {$c - 0.16}] $lv_y 0.115
+via1 $s0 $lv_y
+bar $s0 [expr {$column - 0.24}] $lv_y
 
 group_end
 

@@ -427,6 +427,45 @@ in `signoff sim`), which left 0.22 of a period at ss_cold. The lag resistor is n
 72/0.35, which gives 0.429 and 0.397 at tt, 0.679 and 0.614 at ss_cold and 0.339 and 0.323 at ff_hot, a
 smallest margin of 0.32 of a period.
 
+**Recovery from a 100 mV overload.** With the delay taken on a 100 mV step that ends 1.6 mV past the
+trip, the drawn comparator missed 5 ns at ss_cold, -20 C and 0.6 V (rising 5.19 ns, falling 5.34 ns). The
+delay grew with the input before the step: after it the later stages sit at the rails (x at 0 V or VDDA,
+y at the other rail, d2 held near 0.42 V by the cross pair, the mirror node at 1.0 V), and the small
+current that 1.6 mV leaves brings x and y back slowly. Three devices now act only in that overloaded
+state, and are off near the trip (y - x is +0.37 V at ss_cold and about -0.1 V at tt and ff_hot): XR2
+(regular, 0.42/0.15, gate x) moves charge from d2 onto y while COMP is high, and XR1A (lvt, gate y) lifts x
+from VDDA while COMP is low, through XR1B (lvt, gate CMP_EN), which keeps the path shut while the
+comparator is off. Extracted, `signoff sim signoff/comparator.toml comparator`, the worst delay is 4.95 ns
+rising and 4.63 ns falling at ss_cold, -20 C and 0.6 V, and at most 4.33 ns at every other point (18
+points, 3.44 to 4.95 ns). The offset keeps within 0.03 mV, the enabled current within +3.8 % at every
+point (and falls by 10 to 15 µA at ss_cold, where the falling overload no longer cuts y off), and the
+wake-up is up to 1.7 ns faster. The price is the ramp lag, 0.27 to 0.47 ns longer (most at ss_cold), from
+the devices' and their wires' capacitance on x and y.
+
+What did not work, all extracted or on the extracted netlist with the devices added:
+- Diodes from x to the mirror node and a d1-gated path from the mirror into x (clamping x's swing):
+  x clamped only to 1.39 V against the second stage's overload current; 5.29 and 5.45 ns.
+- The same charge transfer taken from the preamplifier (d1 into x, gate y, with XR2): 3.54 and 3.77 ns at
+  ss_cold, but x balances above d1 at tt and ff_hot, so the path held x below its balance and COMP
+  never rose (delay 100 ns at ff_hot). Taking it from VDDA instead cures that.
+- A y-gated switch from d1 to d2 (XQ, 0.42/0.5), which stops the cross pair holding d2 down: 4.15 and
+  4.23 ns on the netlist, but drawn it brings y next to d2 and x, and the Miller coupling (0.36 fF from d2
+  to y, 0.42 fF from x to y) gave 4.71 and 5.10 ns and 0.56 ns more lag. Not kept.
+- The same devices in rows of their own: four rows lengthen the x and y tracks by 8.75 µm (2.3 fF on x,
+  2.9 fF on y) and gave 4.66 and 5.02 ns and 0.56 ns more lag. They are drawn beside the later stages
+  instead, each terminal led on metal1 to a level that no stub uses (x +1.4 fF, y +1.2 fF).
+- A cross pair with a shared, degenerated source: 4.56 ns on the netlist, but the offset moved by 0.4 to
+  1.0 mV. Not kept.
+- Sourcing XR1A from the output gate's supply node, or giving it a shorter limiter, added 10 to 20 % of
+  enabled current at ss_cold for under 0.1 ns.
+
+The 4.6 ns aim is not met at ss_cold, -20 C and 0.6 V: the rising edge there still waits for d2 to climb
+from 0.42 V past the cross pair's hold. The channel's noise at 85 C (`signoff sim signoff/channel.toml
+noise`) is 0.518, 0.506 and 0.537 mV at tt, ss_cold and ff_hot (0.524, 0.510 and 0.546 before). The
+kick bench at 0.2 and 0.6 V moves both inputs' wake-up kick together by +0.05 mV at tt and ss_cold
+(largest 0.494 and 0.906 mV, from 0.441 and 0.861) and by -0.06 mV at ff_hot; the difference between VSH
+and VINT and the charge left after a conversion (at most 0.2 µV) keep.
+
 ## Benches and flow
 
 **Comparator kick in the offset.** The first offset bench drove VINT from a source, so the comparator's
