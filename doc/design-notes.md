@@ -521,7 +521,12 @@ from 0.42 V past the cross pair's hold. The channel's noise at 85 C (`signoff si
 noise`) is 0.518, 0.506 and 0.537 mV at tt, ss_cold and ff_hot (0.524, 0.510 and 0.546 before). The
 kick bench at 0.2 and 0.6 V moves both inputs' wake-up kick together by +0.05 mV at tt and ss_cold
 (largest 0.494 and 0.906 mV, from 0.441 and 0.861) and by -0.06 mV at ff_hot; the difference between VSH
-and VINT and the charge left after a conversion (at most 0.2 µV) keep.
+and VINT and the charge left after a conversion (at most 0.2 µV) keep. The longer lag moves the rounding
+phases (model bench in `signoff sim`) to 0.462 and 0.432 at tt (0.429 and 0.398 before), 0.724 and 0.653 at
+ss_cold (0.679 and 0.614) and 0.370 and 0.354 at ff_hot (0.339 and 0.323): the smallest margin falls from
+0.32 to 0.28 of a period, at ss_cold. At tt the model's saving is 3.081 (3.100 before), the conversion
+energy 100.1 pJ (98.1), the uncounted charge 0.0395 LSB (0.0413), and the powered-down current at 85 C
+3630 nA as before.
 
 ## Benches and flow
 
