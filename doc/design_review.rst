@@ -278,3 +278,32 @@ from the runs named in the design notes and in the results of the README.
        and the model's ramp INL passes its limit while the sources' match holds.
      - channel configuration ([[fault]] fault_ncas_diode_width on spec:ramp_inl, rebuilt with
        make layout); signoff/pending (fault_up_cascode_short)
+
+Cases found after the drawn core
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - The sources' schematic matched to 1.52 % over 100 samples at ss_cold, from the down loop's 4 mV
+       rms offset.
+     - serious
+     - 24/2 pair, 2/12 loads, two tail units (1.25 mV rms).
+     - isrc_schematic configuration, 100 samples, seven corners
+   * - R26
+     - A 100 mV step ending 1.6 mV past the trip took 5.34 ns at ss_cold and 0.6 V.
+     - serious
+     - Three devices that conduct only in overload pull x and y back.
+     - comparator bench, comparator_delay_rise and comparator_delay_fall
+   * - R27
+     - The code errors use each ramp direction's own offset, which the results did not say.
+     - minor
+     - The results state it and give both offsets.
+     - sequence bench (offset_up_mv, offset_down_mv)
