@@ -60,19 +60,13 @@ XPY y x VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=
 XNY y d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.9 l=0.3 ad=0.55 as=0.55 pd=4.38 ps=4.38
 
 * overload recovery
-* After a large input the later stages sit at the rails (x low and y high, or the reverse), and the small
-* current that 1.6 mV leaves slews them back slowly. These devices conduct only in that overloaded state:
-* near the trip y - x is +0.37 V at ss_cold and about -0.1 V at tt and ff_hot, and y sits 0.05 to 0.34 V
-* above d2, so all of them are off there and the offset keeps. Their own capacitance on x and y (and the
-* wire to them, drawn beside the column) still slows the ramp lag by about 0.4 ns.
-* COMP low (y high): y lifts x towards its balance from VDDA, through a limiter that CMP_EN opens, so
-* that nothing flows while the comparator is off (x is then held low and y is high). Taken from d1 instead
-* it was faster at ss_cold but held x below its balance at tt and ff_hot, where x balances above d1.
+* These devices conduct only while x and y sit at the rails after a large input, and are off near the trip
+* (y - x is +0.37 V at ss_cold and about -0.1 V at tt and ff_hot), so the offset keeps.
+* 0.42/0.5 lvt: y lifts x from VDDA while COMP is low, through XR1B, which CMP_EN opens
 XR1B rn CMP_EN VDDA VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.06 pd=1.42 ps=0.71
 XR1A x y rn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.06 pd=1.42 ps=0.71
-* COMP high (x high): x moves charge from d2, the preamplifier output that is too high, onto y, which
-* is too low. It can lift y no higher than d2, below the gate's trip. A regular device: an lvt one
-* leaks at ff_hot, 85 C, and moves the offset by 0.5 mV.
+* 0.42/0.15: x moves charge from d2 onto y while COMP is high. An lvt device leaks at ff_hot and moves the
+* offset by 0.5 mV.
 XR2 d2 x y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output gate, low while disabled
