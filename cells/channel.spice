@@ -28,7 +28,7 @@ Xintegrator IUP IDN UP_L DN_L SRC_EN_L INT_RST_L VINT COL VRST VDDA VDDD VSS int
 * delay is set to balance the phase margins at ff_hot and ss_cold.
 Xcomparator VSH VINT CMP_EN COMP IBIAS_CMP VDDA VSS comparator
 Xcompbuf COMP VSS VSS VDDD VDDD COMP_D sky130_fd_sc_hd__buf_1
-XRlag COMP_D COMP_RC VSS sky130_fd_pr__res_high_po_0p35 l=42 ; 42/0.35: about 135 kohm
+XRlag COMP_D COMP_RC VSS sky130_fd_pr__res_high_po_0p35 l=28 ; 28/0.35: about 90 kohm
 XClag COMP_RC VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 3 x 3: about 20 fF with the buffer's input
 Xlagbuf COMP_RC VSS VSS VDDD VDDD COMP_OUT sky130_fd_sc_hd__buf_1
 
