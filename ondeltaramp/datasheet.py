@@ -112,7 +112,7 @@ def plot_comparator(pyplot, values, out):
                 axes.plot(*zip(*points), style, label=f"{corner}, {vcm} V")
     axes.axhline(5, color="k", lw=0.8, ls=":")
     axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("delay, 1.6 mV step (ns)")
+    axes.set_ylabel("delay, 100 mV step (ns)")
     axes.legend(fontsize=7, ncol=2)
     save(pyplot, figure, out / "comparator_delay.png")
 

@@ -56,11 +56,13 @@ A reset row converts from VRST. It is the frame's first row, the first row after
 conversion that saturated at 0 or 255 or that brought the counts since the last reset past 512.
 
 The down source must hold its current while VINT falls to 0.2 V, where its low-voltage cascode leaves
-saturation. A small amplifier in the sources (a 4/2 PMOS pair on n2k and n4k, an NMOS mirror, one source
-unit of tail current and a 0.4 pF MIM) drives the cascode's gate and holds the bottom stacks' drain n4k at
-the diode's n2k, so the bottoms keep their current and their drain charge still down to the bottom of the
-range. The loop crosses over near 0.6 to 1.3 MHz, and the configuration of the sources holds its phase
-margin and its start-up from the supply ramp on the extracted layout.
+saturation. A small amplifier in the sources (a 24/2 PMOS pair on n2k and n4k, a mirror of 2/12 NMOS loads,
+two source units of tail current and a 0.73 pF MIM) drives the cascode's gate and holds the bottom stacks'
+drain n4k at the diode's n2k, so the bottoms keep their current and their drain charge still down to the
+bottom of the range. The amplifier's offset moves the down current by about 0.085 % per mV at ss_cold, so
+its pair and loads are sized for about 1.3 mV rms. The loop crosses over near 0.6 to 1.5 MHz, and the
+configuration of the sources holds its phase margin and its start-up from the supply ramp on the extracted
+layout.
 
 ## Model
 
@@ -136,35 +138,52 @@ Run both into `build/logic`:
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-24, at commit 0ca134d
-(`signoff run` on each configuration in `signoff/`, 1258 s on 8 cores). The current sources, the switches
-and the comparator are simulated from their drawn and extracted layouts in every channel row. The pixel,
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-24, at commit 3994341
+(`signoff run` on each configuration in `signoff/`, 3457 s on 8 cores shared with other runs). The current
+sources, the switches and the comparator are simulated from their drawn and extracted layouts in every channel row. The pixel,
 the column bias and the sample-and-hold are simulated as schematics with junction areas. Model figures come
 from the model bench, whose parameters are measured at the same corner on the same netlists. The noise row
 is an estimate from .noise plus sampled kT/C.
 
+The code errors of the sequence and column rows are taken against ideal codes that use each ramp
+direction's own offset, measured in the channel by the sequence bench: the level of a ramp steered through
+the channel at the comparator's flip, less the ramp's rate times the lag. The reset level and the LSB come
+from the integrator transfer at the same corner. The two offsets (offset_up_mv and offset_down_mv) are:
+
+| offset | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| up ramps | 1.306 mV | 2.266 mV | -0.338 mV |
+| down ramps | 1.195 mV | 1.922 mV | -0.422 mV |
+| difference | 0.057 LSB | 0.201 LSB | 0.038 LSB |
+
+They include the comparator's wake-up kick on VINT and differ from the comparator's own DC trip (-1.9 to
+-1.7 mV at ss_cold in the comparator bench). If you take one offset for both directions, such as that DC
+trip, up and down conversions of the same sample at ss_cold can read one code apart, and the error you
+see is larger than the rows below.
+
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| six-sample sequence, worst code error | ≤ 1 LSB | 0.028 | 0.107 | 0.097 | transistors | met |
-| 30-row column after one reset, worst code error | ≤ 1 LSB | 0.030 | 0.107 | 0.099 | transistors | met |
-| dark, dark, mid-grey | ≤ 1 LSB | | | 0.075 | transistors | met |
-| average analog power, 10 µs row | ≤ 15 µW | 12.92 µW | | | transistors | met |
-| up/down current match, 30 samples | ≤ 1.5 % | 1.18 % | 1.33 % | 1.03 % | extracted sources | met |
-| comparator delay, 1.6 mV step, 0.2 and 0.6 V, -20 to 85 C (channel) | ≤ 5 ns | 3.01 to 3.52 ns | 3.68 to 4.18 ns | 2.64 to 3.12 ns | extracted | met |
-| comparator delay, the comparator's own configuration | ≤ 5 ns | 3.02 to 3.53 ns | 3.71 to 4.21 ns | 2.65 to 3.13 ns | extracted | met |
-| noise at 85 C referred to the column | ≤ 0.6 mV | 0.524 mV | 0.510 mV | 0.546 mV | estimate | met |
-| ramp INL over 0.2 to 0.6 V | ≤ 0.5 LSB | 0.204 | 0.073 | 0.353 | model | met |
+| six-sample sequence, worst code error | ≤ 1 LSB | 0.034 | 0.110 | 0.104 | transistors | met |
+| 30-row column after one reset, worst code error | ≤ 1 LSB | 0.036 | 0.111 | 0.105 | transistors | met |
+| dark, dark, mid-grey | ≤ 1 LSB | | | 0.074 | transistors | met |
+| average analog power, 10 µs row | ≤ 15 µW | 14.03 µW | | | transistors | met |
+| up/down current match, schematic over 100 samples / extracted over 30 | ≤ 1.5 % | 0.91 / 0.87 % | 1.03 / 0.99 % | 0.81 / 0.76 % | schematic / extracted sources | met |
+| comparator delay after a 100 mV step ending 1.6 mV past the trip, 0.2 and 0.6 V, -20 to 85 C (channel) | ≤ 5 ns | 3.62 to 4.18 ns | 3.91 to 4.91 ns | 3.42 to 4.10 ns | extracted | met |
+| the same, the comparator's own configuration | ≤ 5 ns | 3.64 to 4.20 ns | 3.94 to 4.95 ns | 3.44 to 4.12 ns | extracted | met |
+| noise at 85 C referred to the column | ≤ 0.6 mV | 0.509 mV | 0.496 mV | 0.528 mV | estimate | met |
+| ramp INL over 0.2 to 0.6 V | ≤ 0.5 LSB | 0.197 | 0.064 | 0.394 | model | met |
 | model against transistors, six samples | ≤ 1 LSB | 0 | | | both | met |
-| uncounted charge per row (own row) | ≤ 0.02 LSB | 0.041 | 0.085 | 0.046 | transistors | unmet |
-| sources alone, current match, 30 samples (own row) | ≤ 1.5 % | 1.17 % | | | extracted | met |
-| down cascode loop, phase margin (own row) | ≥ 45 deg | 64.2 deg | 65.3 deg | 62.8 deg | extracted | met |
-| sources' start-up after a 1 µs supply ramp (own row) | ≤ 70 µs | 38.0 µs | 42.3 µs | 46.9 µs | extracted | met |
+| uncounted charge per row (own row) | ≤ 0.02 LSB | 0.042 | 0.086 | 0.044 | transistors | unmet |
+| sources' schematic, current match at -20 C with ss at 1.98 V, tt at 1.62 V and ff at 1.62 and 1.98 V, 100 samples (own row) | ≤ 1.5 % | 1.02 to 1.03 % | | | schematic | met |
+| sources alone, current match, 30 samples (own row) | ≤ 1.5 % | 0.87 % | | | extracted | met |
+| down cascode loop, phase margin (own row) | ≥ 45 deg | 51.5 deg | 52.3 deg | 50.0 deg | extracted | met |
+| sources' start-up after a 1 µs supply ramp (own row) | ≤ 70 µs | 40.8 µs | 43.6 µs | 49.4 µs | extracted | met |
 | logic bench failures | 0 | 0 | | | Verilator | met |
 | unknown outputs after reset | 0 | 0 | | | Icarus | met |
 | flow violations (routing DRC, antenna, unrouted) | 0 | 0 | | | OpenROAD | met |
 | worst slack, slow / fast library, 5 % derate | ≥ 0 ns | 0.365 / 0.195 ns | | | OpenROAD | met |
-| energy saving on 30 x 40 frames (stretch) | ≥ 5 | 3.10 | 3.38 | 2.99 | model | unmet |
-| powered-down current at 85 C (stretch) | ≤ 200 nA | 3630 nA | 3602 nA | 3700 nA | transistors | unmet |
+| energy saving on 30 x 40 frames (stretch) | ≥ 5 | 3.09 | 3.36 | 2.99 | model | unmet |
+| powered-down current at 85 C (stretch) | ≤ 200 nA | 4190 nA | 4158 nA | 4264 nA | transistors | unmet |
 
 The ramp INL is largest at ff_hot, where the down source's regulated cascode enters triode over the last
 counts above 0.2 V and its loop lags a few millivolts behind (see the curves). The drawn comparator's offset
@@ -172,12 +191,13 @@ moves with the common mode by about 0.05 LSB, which the INL includes. The uncoun
 whole row. Down conversions carry most of it at tt and ss_cold, and up conversions at ff_hot. The reset
 after c_max conversions bounds its sum, and the 30-row column meets its row at every corner. The
 powered-down current includes the reference branches and the down cascode's amplifier of one channel,
-which an array shares. The saving stays near 3 because every row keeps the sources on from clock 0 and the
+which an array shares. The comparator delay is the slower output edge after the step, which is the
+rising edge at every point (the falling edge takes 1.64 to 4.63 ns). The saving stays near 3 because every row keeps the sources on from clock 0 and the
 comparator on from clock 151, and because of the reset after 8 conversions.
 
 The rounding phase (where a crossing on an integer LSB lands within the clock period at the first
-synchroniser flop) is printed by the sequence benches: 0.429 and 0.398 (up, down) at tt, 0.678 and 0.615 at
-ss_cold, 0.339 and 0.323 at ff_hot, so the smallest margin to a code threshold is 0.32 of a period. The
+synchroniser flop) is printed by the sequence benches: 0.435 and 0.411 (up, down) at tt, 0.678 and 0.621 at
+ss_cold, 0.351 and 0.339 at ff_hot, so the smallest margin to a code threshold is 0.32 of a period. The
 datasheet, doc/datasheet.md, gives the ports, timing and curves.
 
 ## Floorplan
@@ -188,12 +208,12 @@ The channel tiles at a 20 µm pitch. The drawn blocks stand in one column:
 
 | block | width | height |
 |---|---|---|
-| isrc | 18.56 µm | 450.3 µm |
+| isrc | 18.56 µm | 491.2 µm |
 | comparator | 16.49 µm | 102.7 µm |
 | switches | 11.05 µm | 13.45 µm |
 | Cint, Csh (two 19 x 26 µm MIM units each) | 19.28 µm | about 53 µm each |
 
-The drawn blocks add up to about 570 µm. The column bias, the sample-and-hold switch and the kit cells that
+The drawn blocks add up to about 610 µm. The column bias, the sample-and-hold switch and the kit cells that
 drive the switches are not drawn yet. Cint and Csh lie on the MIM layer and can sit above the devices.
 
 ![Six rows at tt](doc/sequence_tt.png)

@@ -37,8 +37,8 @@ the model and the noise bench read.
 
 The down source holds its count down to 0.2 V through a regulated cascode. An amplifier inside the sources
 holds the bottom stacks' drain at the diode's level while the output cascode leaves saturation at the bottom
-of the range. The amplifier's tail (about 0.5 µA) stays on with the reference branches, and the sources
-settle within 47 µs of a 1 µs supply ramp, so the first row may start 70 µs after power-up.
+of the range. The amplifier's tail (about 1.1 µA) stays on with the reference branches, and the sources
+settle within 52 µs of a 1 µs supply ramp, so the first row may start 70 µs after power-up.
 
 Because every ramp runs K - 0.5 counts past its sample on average, an up ramp reports 255 for samples above
 about 252 LSB and a down ramp reports 0 for samples below about 4 LSB. Both lie outside the 0.2 to 0.6 V
@@ -73,35 +73,52 @@ cells/window.spice.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-24, at commit 0ca134d
-(`signoff run` on each configuration in `signoff/`, 1258 s on 8 cores). The current sources, the switches
-and the comparator are simulated from their drawn and extracted layouts in every channel row. The pixel,
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-24, at commit 3994341
+(`signoff run` on each configuration in `signoff/`, 3457 s on 8 cores shared with other runs). The current
+sources, the switches and the comparator are simulated from their drawn and extracted layouts in every channel row. The pixel,
 the column bias and the sample-and-hold are simulated as schematics with junction areas. Model figures come
 from the model bench, whose parameters are measured at the same corner on the same netlists. The noise row
 is an estimate from .noise plus sampled kT/C.
 
+The code errors of the sequence and column rows are taken against ideal codes that use each ramp
+direction's own offset, measured in the channel by the sequence bench: the level of a ramp steered through
+the channel at the comparator's flip, less the ramp's rate times the lag. The reset level and the LSB come
+from the integrator transfer at the same corner. The two offsets (offset_up_mv and offset_down_mv) are:
+
+| offset | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| up ramps | 1.306 mV | 2.266 mV | -0.338 mV |
+| down ramps | 1.195 mV | 1.922 mV | -0.422 mV |
+| difference | 0.057 LSB | 0.201 LSB | 0.038 LSB |
+
+They include the comparator's wake-up kick on VINT and differ from the comparator's own DC trip (-1.9 to
+-1.7 mV at ss_cold in the comparator bench). If you take one offset for both directions, such as that DC
+trip, up and down conversions of the same sample at ss_cold can read one code apart, and the error you
+see is larger than the rows below.
+
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| six-sample sequence, worst code error | ≤ 1 LSB | 0.028 | 0.107 | 0.097 | transistors | met |
-| 30-row column after one reset, worst code error | ≤ 1 LSB | 0.030 | 0.107 | 0.099 | transistors | met |
-| dark, dark, mid-grey | ≤ 1 LSB | | | 0.075 | transistors | met |
-| average analog power, 10 µs row | ≤ 15 µW | 12.92 µW | | | transistors | met |
-| up/down current match, 30 samples | ≤ 1.5 % | 1.18 % | 1.33 % | 1.03 % | extracted sources | met |
-| comparator delay, 1.6 mV step, 0.2 and 0.6 V, -20 to 85 C (channel) | ≤ 5 ns | 3.01 to 3.52 ns | 3.68 to 4.18 ns | 2.64 to 3.12 ns | extracted | met |
-| comparator delay, the comparator's own configuration | ≤ 5 ns | 3.02 to 3.53 ns | 3.71 to 4.21 ns | 2.65 to 3.13 ns | extracted | met |
-| noise at 85 C referred to the column | ≤ 0.6 mV | 0.524 mV | 0.510 mV | 0.546 mV | estimate | met |
-| ramp INL over 0.2 to 0.6 V | ≤ 0.5 LSB | 0.204 | 0.073 | 0.353 | model | met |
+| six-sample sequence, worst code error | ≤ 1 LSB | 0.034 | 0.110 | 0.104 | transistors | met |
+| 30-row column after one reset, worst code error | ≤ 1 LSB | 0.036 | 0.111 | 0.105 | transistors | met |
+| dark, dark, mid-grey | ≤ 1 LSB | | | 0.074 | transistors | met |
+| average analog power, 10 µs row | ≤ 15 µW | 14.03 µW | | | transistors | met |
+| up/down current match, schematic over 100 samples / extracted over 30 | ≤ 1.5 % | 0.91 / 0.87 % | 1.03 / 0.99 % | 0.81 / 0.76 % | schematic / extracted sources | met |
+| comparator delay after a 100 mV step ending 1.6 mV past the trip, 0.2 and 0.6 V, -20 to 85 C (channel) | ≤ 5 ns | 3.62 to 4.18 ns | 3.91 to 4.91 ns | 3.42 to 4.10 ns | extracted | met |
+| the same, the comparator's own configuration | ≤ 5 ns | 3.64 to 4.20 ns | 3.94 to 4.95 ns | 3.44 to 4.12 ns | extracted | met |
+| noise at 85 C referred to the column | ≤ 0.6 mV | 0.509 mV | 0.496 mV | 0.528 mV | estimate | met |
+| ramp INL over 0.2 to 0.6 V | ≤ 0.5 LSB | 0.197 | 0.064 | 0.394 | model | met |
 | model against transistors, six samples | ≤ 1 LSB | 0 | | | both | met |
-| uncounted charge per row (own row) | ≤ 0.02 LSB | 0.041 | 0.085 | 0.046 | transistors | unmet |
-| sources alone, current match, 30 samples (own row) | ≤ 1.5 % | 1.17 % | | | extracted | met |
-| down cascode loop, phase margin (own row) | ≥ 45 deg | 64.2 deg | 65.3 deg | 62.8 deg | extracted | met |
-| sources' start-up after a 1 µs supply ramp (own row) | ≤ 70 µs | 38.0 µs | 42.3 µs | 46.9 µs | extracted | met |
+| uncounted charge per row (own row) | ≤ 0.02 LSB | 0.042 | 0.086 | 0.044 | transistors | unmet |
+| sources' schematic, current match at -20 C with ss at 1.98 V, tt at 1.62 V and ff at 1.62 and 1.98 V, 100 samples (own row) | ≤ 1.5 % | 1.02 to 1.03 % | | | schematic | met |
+| sources alone, current match, 30 samples (own row) | ≤ 1.5 % | 0.87 % | | | extracted | met |
+| down cascode loop, phase margin (own row) | ≥ 45 deg | 51.5 deg | 52.3 deg | 50.0 deg | extracted | met |
+| sources' start-up after a 1 µs supply ramp (own row) | ≤ 70 µs | 40.8 µs | 43.6 µs | 49.4 µs | extracted | met |
 | logic bench failures | 0 | 0 | | | Verilator | met |
 | unknown outputs after reset | 0 | 0 | | | Icarus | met |
 | flow violations (routing DRC, antenna, unrouted) | 0 | 0 | | | OpenROAD | met |
 | worst slack, slow / fast library, 5 % derate | ≥ 0 ns | 0.365 / 0.195 ns | | | OpenROAD | met |
-| energy saving on 30 x 40 frames (stretch) | ≥ 5 | 3.10 | 3.38 | 2.99 | model | unmet |
-| powered-down current at 85 C (stretch) | ≤ 200 nA | 3630 nA | 3602 nA | 3700 nA | transistors | unmet |
+| energy saving on 30 x 40 frames (stretch) | ≥ 5 | 3.09 | 3.36 | 2.99 | model | unmet |
+| powered-down current at 85 C (stretch) | ≤ 200 nA | 4190 nA | 4158 nA | 4264 nA | transistors | unmet |
 
 The ramp INL is largest at ff_hot, where the down source's regulated cascode enters triode over the last
 counts above 0.2 V and its loop lags a few millivolts behind (see the curves). The drawn comparator's offset
@@ -109,17 +126,19 @@ moves with the common mode by about 0.05 LSB, which the INL includes. The uncoun
 whole row. Down conversions carry most of it at tt and ss_cold, and up conversions at ff_hot. The reset
 after c_max conversions bounds its sum, and the 30-row column meets its row at every corner. The
 powered-down current includes the reference branches and the down cascode's amplifier of one channel,
-which an array shares. The saving stays near 3 because every row keeps the sources on from clock 0 and the
+which an array shares. The comparator delay is the slower output edge after the step, which is the
+rising edge at every point (the falling edge takes 1.64 to 4.63 ns). The saving stays near 3 because every row keeps the sources on from clock 0 and the
 comparator on from clock 151, and because of the reset after 8 conversions.
 
 Columns that move far between rows use most of the 1 LSB. A column alternating between 20 and 120 LSB
-reads one code low after its down steps (worst 0.970, 0.894 and 0.931 LSB at tt, ss_cold and ff_hot),
-because a down conversion of 100 LSB counts slightly more per volt than an up one. A reset row high in
-the range reads one code high (201 against 200.015 at tt, 121 against 120.089 at ss_cold). A column that
-climbs by 16 LSB a row from 20 LSB reads 0.021, 0.914 and 0.927 LSB off, and a still column 0.030, 0.107
-and 0.100 LSB. At ss_cold the pixel's column reaches only 0.404 V, so the columns there stay below
+reads one code low after its down steps (worst 0.963, 0.891 and 0.930 LSB at tt, ss_cold and ff_hot),
+because a down conversion of 100 LSB counts slightly more per volt than an up one. A reset row high in the
+range reads one code high (201 against 200.019 at tt and 200.003 at ff_hot, 121 against 120.091 at
+ss_cold), and so does the reset row at 148 LSB of a column that climbs by 16 LSB a row from 20 LSB at tt
+(149 against 148.016). That climb reads 0.984, 0.912 and 0.929 LSB off, and a still column 0.036, 0.110
+and 0.106 LSB. At ss_cold the pixel's column reaches only 0.404 V, so the columns there stay below
 131 LSB. These columns ran on transistors, with the extracted core, through the sequence bench
-(`signoff sim` on commits c8826f8 and 8116998, whose circuits are the same), outside CI.
+(`signoff sim` on commit 3994341), outside CI.
 
 ## Curves
 
@@ -128,11 +147,11 @@ The curves below are drawn by `make datasheet-plots` from the run folders that `
 
 ![One count against VINT for each source and corner (model bench, extracted sources)](currents.png)
 
-The down source's count is within 0.5 % of its mid-range value down to 0.25 V at every corner. Below that
-it falls at ff_hot, by about 2 % at 0.22 V and 4 % at 0.2 V, where the regulated cascode enters triode and
+The down source's count is within 0.5 % of its mid-range value down to about 0.25 V at every corner. Below that
+it falls at ff_hot, by about 2 % at 0.22 V and 5 % at 0.2 V, where the regulated cascode enters triode and
 its loop lags the ramp by a few millivolts. This sets the ramp INL at ff_hot.
 
-![Comparator delay for a 1.6 mV step against temperature and common mode (extracted, in the channel)](comparator_delay.png)
+![Comparator delay after a 100 mV step ending 1.6 mV past the trip, the slower output edge, against temperature and common mode (extracted, in the channel)](comparator_delay.png)
 
 ![Noise terms referred to the column at 85 C (noise bench, an estimate from .noise plus kT/C)](noise.png)
 
@@ -150,7 +169,7 @@ kit's device generators. Each block is at most 20 µm wide and they stand in one
 
 | block | width | height | in the channel's figures |
 |---|---|---|---|
-| isrc | 18.56 µm | 450.3 µm | extracted |
+| isrc | 18.56 µm | 491.2 µm | extracted |
 | switches | 11.05 µm | 13.45 µm | extracted |
 | comparator | 16.49 µm | 102.7 µm | extracted |
 | Cint, Csh | 19.28 µm | about 53 µm each | two 19 x 26 µm MIM units each |

@@ -528,6 +528,28 @@ ss_cold (0.679 and 0.614) and 0.370 and 0.354 at ff_hot (0.339 and 0.323): the s
 energy 100.1 pJ (98.1), the uncounted charge 0.0395 LSB (0.0413), and the powered-down current at 85 C
 3630 nA as before.
 
+**Lag resistor for the overload devices.** The overload devices lengthen the ramp lag, and with the
+42/0.35 lag resistor the rounding phases moved to 0.462 and 0.432 at tt, 0.724 and 0.653 at ss_cold and
+0.370 and 0.354 at ff_hot, a smallest margin of 0.28 of a period. The lag resistor is now 28/0.35, which
+gives 0.435 and 0.411, 0.678 and 0.621, and 0.351 and 0.339 (sequence bench, clean-clone CI run at commit
+3994341), a smallest margin of 0.32 of a period as before.
+
+**Whole columns after the loop's offset and the overload devices.** The held-out columns of "Whole columns
+with the loop" ran again through the sequence bench at commit 3994341 (`signoff sim`, extracted core,
+outside CI). Worst |code - ideal| in LSB, with the drift against the counter in LSB a conversion:
+
+| Column | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| still | 0.036 (-0.011) | 0.110 (-0.014) | 0.106 (0.001) |
+| climb | 0.984 (0.030) | 0.912 (0.013) | 0.929 (0.045) |
+| descent | 0.981 (-0.052) | 0.909 (-0.038) | 0.997 (-0.069) |
+| zigzag | 0.963 (0.083) | 0.891 (0.051) | 0.930 (0.176) |
+
+Every column stays within 1 LSB and the drifts are those of the earlier loop. The climb at tt now reads
+its reset row at 148 LSB one code high (149 against 148.016), where it read 148 before. The same row read
+149 with the 42/0.35 lag resistor, so the rounding phase does not cause it. It is the bend of the transfer
+at the top of the range that reset rows show at ss_cold and ff_hot too, and it was not traced further.
+
 ## Benches and flow
 
 **Comparator kick in the offset.** The first offset bench drove VINT from a source, so the comparator's
@@ -606,6 +628,22 @@ With the bound it meets its row.
 An earlier crossings run on the schematic blocks gave 0.63 mV of column noise at ff_hot_low, because the
 comparator's schematic integrates its noise over more bandwidth than its drawn layout (design notes of the
 comparator). The crossings now use the extracted blocks, as the channel's configuration does.
+
+With the loop's larger pair (commit f3fb8d2) and the comparator's overload devices, the model, loop and
+start-up benches ran again at the five crossings (`signoff sim crossings/crossings.toml` on the merge
+fcb2a9b, extracted blocks), and the comparator at ss_hot_low and ff_hot_low. The other benches of the table
+were not run again on this design.
+
+| bench | figure | ff_cold_high | ff_hot_low | ff_passives_high | ss_hot_low | ss_passives_low |
+|---|---|---|---|---|---|---|
+| model | ramp_inl_lsb | 0.0904 | 0.3806 | 0.0431 | 0.4566 | 0.2555 |
+| loop | phase_margin_deg | 49.81 | 53.19 | 55.46 | 52.49 | 46.84 |
+| startup | settle_us | 40.54 | 50.29 | 45.22 | 51.79 | 43.15 |
+| comparator, 100 mV step | delay_ns at 0.2 / 0.6 V | not run | 3.93 / 4.16 | not run | 3.90 / 4.19 | not run |
+
+Every figure meets its row. The smallest margins are the down ramp's INL at ss_hot_low (0.46 LSB against
+0.5) and the loop's phase margin at ss_passives_low (46.8 degrees against 45). The table below is the
+earlier design's.
 
 | bench | figure | ff_cold_high | ff_hot_low | ff_passives_high | ss_hot_low | ss_passives_low |
 |---|---|---|---|---|---|---|
