@@ -75,10 +75,10 @@ cells/window.spice.
 
 Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-24, at commit 3994341
 (`signoff run` on each configuration in `signoff/`, 3457 s on 8 cores shared with other runs). The current
-sources, the switches and the comparator are simulated from their drawn and extracted layouts in every channel row. The pixel,
-the column bias and the sample-and-hold are simulated as schematics with junction areas. Model figures come
-from the model bench, whose parameters are measured at the same corner on the same netlists. The noise row
-is an estimate from .noise plus sampled kT/C.
+sources, the switches and the comparator are simulated from their drawn and extracted layouts in every
+channel row. The pixel, the column bias and the sample-and-hold are simulated as schematics with junction
+areas. Model figures come from the model bench, whose parameters are measured at the same corner on the same
+netlists. The noise row is an estimate from .noise plus sampled kT/C.
 
 The code errors of the sequence and column rows are taken against ideal codes that use each ramp
 direction's own offset, measured in the channel by the sequence bench: the level of a ramp steered through
@@ -91,10 +91,10 @@ from the integrator transfer at the same corner. The two offsets (offset_up_mv a
 | down ramps | 1.195 mV | 1.922 mV | -0.422 mV |
 | difference | 0.057 LSB | 0.201 LSB | 0.038 LSB |
 
-They include the comparator's wake-up kick on VINT and differ from the comparator's own DC trip (-1.9 to
--1.7 mV at ss_cold in the comparator bench). If you take one offset for both directions, such as that DC
-trip, up and down conversions of the same sample at ss_cold can read one code apart, and the error you
-see is larger than the rows below.
+They are measured with VSH held and VINT floating as in a conversion, so they differ from the
+comparator's own DC trip (-1.9 to -1.7 mV at ss_cold in the comparator bench). If you take one offset for
+both directions, or the DC trip, the ideal codes move against the channel's transfer by that difference,
+and the error you see is larger than in the rows below, most at ss_cold.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
@@ -125,10 +125,10 @@ counts above 0.2 V and its loop lags a few millivolts behind (see the curves). T
 moves with the common mode by about 0.05 LSB, which the INL includes. The uncounted charge is taken over a
 whole row. Down conversions carry most of it at tt and ss_cold, and up conversions at ff_hot. The reset
 after c_max conversions bounds its sum, and the 30-row column meets its row at every corner. The
-powered-down current includes the reference branches and the down cascode's amplifier of one channel,
-which an array shares. The comparator delay is the slower output edge after the step, which is the
-rising edge at every point (the falling edge takes 1.64 to 4.63 ns). The saving stays near 3 because every row keeps the sources on from clock 0 and the
-comparator on from clock 151, and because of the reset after 8 conversions.
+powered-down current includes the reference branches and the down cascode's amplifier of one channel, which
+an array shares. The comparator delay is the slower output edge after the step, which is the rising edge at
+every point (the falling edge takes 1.64 to 4.63 ns). The saving stays near 3 because every row keeps the
+sources on from clock 0 and the comparator on from clock 151, and because of the reset after 8 conversions.
 
 Columns that move far between rows use most of the 1 LSB. A column alternating between 20 and 120 LSB
 reads one code low after its down steps (worst 0.963, 0.891 and 0.930 LSB at tt, ss_cold and ff_hot),
