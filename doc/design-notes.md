@@ -550,6 +550,11 @@ its reset row at 148 LSB one code high (149 against 148.016), where it read 148 
 149 with the 42/0.35 lag resistor, so the rounding phase does not cause it. It is the bend of the transfer
 at the top of the range that reset rows show at ss_cold and ff_hot too, and it was not traced further.
 
+The model's worst six-sample class at every corner, found over the 1558 legal classes with the parameters of
+the same CI run, is the climb 20, 36, 52, 68, 84, 100. On transistors (sequence bench, same commit) it read
+the model's codes at every corner, with 0.024, 0.094 and 0.070 LSB at tt, ss_cold and ff_hot against the
+model's 0.030, 0.103 and 0.020.
+
 ## Benches and flow
 
 **Comparator kick in the offset.** The first offset bench drove VINT from a source, so the comparator's
